@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""Run the 4x clock inverter sizing decks at both corners and tabulate them."""
+
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+DECKS = {"tt": "clkinv_tt.cir", "ss": "clkinv_ss.cir"}
+LOADS = {"0": 0.0, "20f": 20.0, "65f": 65.0, "130f": 130.0}
+CELLS = ("inv4", "fvs", "rvs", "n2s", "n2l", "n1l", "ps")
+QUANTITIES = ("tfall", "trise", "tband", "vlow", "energy")
+TIMEOUT_S = 600
+
+
+class SizingError(Exception):
+    pass
+
+
+def parse(log, source):
+    """Results of one deck's log as {(load_fF, cell): {quantity: value}}."""
+    results = {}
+    for number, line in enumerate(log.splitlines(), start=1):
+        if "failed!" in line or line.lstrip().lower().startswith("error"):
+            raise SizingError(f"{source}: line {number}: {line.strip()}")
+        if not line.startswith("RESULT"):
+            continue
+
+        fields = line.split()
+        if len(fields) != 3 + 2 * len(QUANTITIES):
+            raise SizingError(f"{source}: line {number}: short or long result line: {line.strip()}")
+        load, cell = fields[1], fields[2]
+        if load not in LOADS or cell not in CELLS:
+            raise SizingError(f"{source}: line {number}: unknown load or cell: {line.strip()}")
+        names = fields[3::2]
+        if tuple(names) != QUANTITIES:
+            raise SizingError(f"{source}: line {number}: expected {' '.join(QUANTITIES)}: {line.strip()}")
+        try:
+            values = [float(value) for value in fields[4::2]]
+        except ValueError:
+            raise SizingError(f"{source}: line {number}: not a number: {line.strip()}") from None
+
+        key = (LOADS[load], cell)
+        if key in results:
+            raise SizingError(f"{source}: line {number}: repeated result for {cell} at {load}")
+        results[key] = dict(zip(QUANTITIES, values))
+
+    missing = [f"{cell}@{load}" for load in LOADS for cell in CELLS if (LOADS[load], cell) not in results]
+    if missing:
+        raise SizingError(f"{source}: no result for {', '.join(missing)}")
+    return results
+
+
+def run_corner(corner, build):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SizingError("PDK_ROOT is not set")
+    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise SizingError(f"{spiceinit}: the kit's .spiceinit is missing")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SizingError("ngspice is not on PATH")
+
+    folder = Path(build) / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    deck = HERE / DECKS[corner]
+    try:
+        result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, env=environment,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"{deck.name}: ngspice did not finish in {TIMEOUT_S} s") from None
+
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise SizingError(f"{deck.name}: ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")
+    return parse(log, deck.name)
+
+
+def tables(results):
+    lines = []
+    for corner, rows in results.items():
+        for load in LOADS.values():
+            reference = rows[(load, "fvs")]["energy"]
+            lines += [
+                f"### {corner}, {load:g} fF",
+                "",
+                "| cell | rise (ps) | fall (ps) | to 0.50 V (ps) | low level (V) | energy (fJ) | energy / fvs |",
+                "|---|---|---|---|---|---|---|",
+            ]
+            for cell in CELLS:
+                row = rows[(load, cell)]
+                lines.append(
+                    f"| {cell} | {row['trise'] * 1e12:.1f} | {row['tfall'] * 1e12:.1f} "
+                    f"| {row['tband'] * 1e12:.1f} | {row['vlow']:.3f} | {row['energy'] * 1e15:.1f} "
+                    f"| {row['energy'] / reference:.3f} |")
+            lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    build = Path(argv[0]) if argv else Path("build/sizing")
+    try:
+        with ThreadPoolExecutor(max_workers=len(DECKS)) as pool:
+            futures = {corner: pool.submit(run_corner, corner, build) for corner in DECKS}
+            results = {corner: future.result() for corner, future in futures.items()}
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+
+    text = tables(results)
+    (build / "results.md").write_text(f"<!-- Generated by benches/sizing/run.py. -->\n\n{text}\n")
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

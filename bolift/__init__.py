@@ -1,0 +1,1 @@
+"""Reduced-swing clock cells for IHP SG13G2."""

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was given to reviewers who had no part in it, together with the requirements, and they tried to break it with worked cases at the worst corner. Each case below held against the plan and changed it. The last column names the test or run that covers the fix. Where that test belongs to a part that is not built yet, the item stands in signoff/pending until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - With the series NMOS gate tied to VDD the output falls to 0 V. The upper band margin then grows to about +0.50 V and passes, so a fault entry naming it could never be caught. Only the lower margin fails (about -0.30 V).
+     - high
+     - The series-gate fault names spec:low_band_lo.
+     - The fault entry in signoff run (not built yet, pending)
+   * - CI could not finish in 60 minutes on 2 cores. The receiver's constraint tables alone on a 7 by 7 grid need about 3,100 bisections at two corners.
+     - high
+     - Constraint grids of 4 by 4, searches and load sweeps inside one ngspice process, and a core-minute budget kept from measured run times, with a whole CI run pinned to 2 cores at each landing that adds a cell or a bench. The target is 45 minutes.
+     - doc/ci_budget.md, the pinned 2-core run
+   * - The RVS low level never settles. It droops from 0.41 V after 1 ns to 0.33 V after 6 ns and 0.14 V after 2 us (tt), so a rising arc depends on how long the output was low, by far more than the 5% or 2 ps that the arcs check allows.
+     - high
+     - Every figure that depends on the low level is taken after a 2.5 ns low phase (200 MHz). signoff's step_ns is set to the same time, and the characteriser starts each edge from the state that signoff's decks use. The resting level is reported on its own.
+     - A unit test of the characteriser's pre-edge state against signoff's decks, and signoff's arcs check (not built yet, pending)
+   * - Behind a lightly loaded 4x inverter the receiver sees a lower clock level than behind bo_clkbuf_rvs_8 with a spine row (about 46 mV higher), and at a large load the level leaves the band.
+     - high
+     - signoff drives bo_dff_nclk's clock low at the band top (0.50 V). The noise bench drives a real spine row. RVS outputs carry a max_capacitance at which the band still holds at the slow corner, and the swing bench also runs there.
+     - signoff logic and arcs with levels, the swing rows at max_capacitance, the noise bench (not built yet, pending)
+   * - The power ratio does not follow at a light load. MN2's gate is a load that only the RVS cell carries, so the saving appears only when the rest of the load exceeds about twice that gate. A 16x at 20 fF plus one pin comes out at 1.02 against its own full-swing version.
+     - high
+     - The power bench runs at each cell's rated load against the full-swing twin and the kit's cell of the same drive. bo_clkbuf_rvs_16 is compared with sg13g2_buf_16.
+     - spec rows power_ratio and power_vs_kit (not built yet, pending)
+   * - Every receiver's clocked NMOS sits at the same gate voltage as MN2 through the low phase and conducts in subthreshold. For 32 receivers this costs about 21 fJ a cycle at 200 MHz against a saving of about 53 fJ, which a bench with one receiver and a capacitor cannot see.
+     - high
+     - The power bench loads the driver with the extracted netlists of real receivers at 200 MHz and 50 MHz. The receiver keeps its clocked devices out of conducting paths, and idle_current bounds the rest at 120 nA.
+     - power rows at both frequencies, idle_current (not built yet, pending)
+   * - Rail ties drawn with the kit's ntap1 and ptap1 PCells cannot be smaller than 0.78 by 0.78 um. Beside a kit cell in the flipped row below, Activ and pSD then come within Act.b and pSD.d of the neighbour, and against sg13g2_dfrbp_1 the shapes touch.
+     - high
+     - Rail ties are plain Activ, Cont, pSD and nSD strips drawn from the template. PCells are used for transistors only. library.abuts adds sg13g2_dfrbp_1 to the abutment check.
+     - signoff abutment of bo_clkinv_rvs_4 and bo_clkinv_fvs_4 with sg13g2_dfrbp_1
+   * - signoff's routed check needs a block that uses every row cell. The spine alone has no place for the 4x inverters, and later none for the 16x, the PRVS buffer or the full-swing 8x.
+     - high
+     - The RVS spine carries a sampler region with a short bo_dff_nclk chain behind each remaining driver, finished with tap, fill and decap. It is the routed block.
+     - signoff routed (not built yet, pending)
+   * - A single fault entry cannot name "noise_margin or idle_current" for the receiver's PMOS-gate fault. An inverter on CLK trips near 0.55 V, so the margin may not move.
+     - medium
+     - The entry names spec:idle_current behind a real driver. A noise_margin entry is added only once a run shows it failing. Until then it is a listed miss.
+     - The fault entry on idle_current (not built yet, pending)
+   * - With CNT = 00 no leg discharges fdb and the PRVS output already swings fully, so a stuck POWERMODE would pass a check made at that code.
+     - medium
+     - prvs_full is measured at CNT = 11, the code with the highest low level.
+     - The fault entry on prvs_full (not built yet, pending)
+   * - A thin-oxide NMOS whose drain sits at VDD conducts 1.27 uA at a 0.40 V gate (tt, 1 um), so 32 receivers would cost about 96 fJ a cycle against a 58 fJ saving. A longer channel conducts more, because the model has a reverse short-channel effect.
+     - high
+     - The receiver keeps clocked devices out of conducting paths in the low phase by stacking and by data-side cut-offs, and its design note gives the low-phase current of every state. idle_current is measured behind a real driver, at most 120 nA. A thick-oxide clocked variant is kept as a later study.
+     - idle_current and power rows, the receiver's design note (not built yet, pending)
+
+Cases from a second review
+--------------------------
+
+Two more cases were found by reading the plan and the specification. Both held for the plan. The parts that they bear on are not built yet, so each rule below is written into the specification's row text and each case stands in signoff/pending.
+
+We ran the shortest simulation behind each case with plain devices at tt, 1.2 V, 25 C. In benches/review/clocked_leak.sp (``ngspice -b`` with the kit's .spiceinit) one sg13_lv_nmos of 1 um with its drain at VDD conducts 1.32 uA at a 0.40 V gate and 7.87 uA at 0.50 V, so a receiver whose discharge path is complete but for its clocked device leaks ten times the idle_current limit. In benches/review/low_droop.sp the RVS inverter's devices (MP 4.48 um, MN1 and MN2 2.96 um each) into 65 fF sit at 0.49 V 0.55 ns after the input rises and at 0.40 V at the end of the 2.45 ns high input, so the level is highest early in the phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The receiver benches set Q but not D. With CLK low, Q = 0 and D = 1, the only devices that can cut the discharge path are the clocked ones, so a receiver can leak far over idle_current in that state while the bench, with D = Q, passes. A false clock pulse with D = Q also leaves Q unchanged, so the noise bench cannot see an upset.
+     - high
+     - idle_current is measured in all four combinations of D and Q and the worst is judged. noise_margin is measured with D opposite to Q, for both values of Q. The power bench's receivers get toggling data.
+     - idle_current and noise_margin rows, the power bench (not built yet, pending)
+   * - The noise bench injects at the end of the low phase, but the low level falls through the phase, so the end is where it is lowest. The bench also runs only at the rated load, while at max_capacitance the level may legally sit at the band top of 0.50 V.
+     - high
+     - The noise bench runs at the rated load and at max_capacitance, injects soon after the fall and late in the phase, checks Q before the next rising edge, and reports the smallest margin.
+     - noise_margin row (not built yet, pending)

@@ -1,0 +1,1 @@
+This file is not an xschem schematic.

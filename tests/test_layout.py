@@ -1,0 +1,198 @@
+"""Layout generators: cell frame, rails, ties, pins and bad requests."""
+
+import dataclasses
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from bolift import kit, template as tpl
+from bolift.layout import clkinv, rules
+from bolift.layout.draw import LayoutError
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ("bo_clkinv_rvs_4", "bo_clkinv_fvs_4")
+PORTS = ("A", "Y", "VDD", "VSS")
+
+
+def build(cell, out, klayout_path=None):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path or kit.locate().klayout_path))
+    return subprocess.run([klayout, "-zz", "-rd", f"cell={cell}", "-rd", f"out={out}", "-r", str(ROOT / "bolift/layout/build.py")],
+                          env=env, capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    layouts = {}
+    for cell in CELLS:
+        path = folder / f"{cell}.gds"
+        run = build(cell, path)
+        assert run.returncode == 0, run.stderr
+        layout = db.Layout()
+        layout.read(str(path))
+        layouts[cell] = layout
+    return layouts
+
+
+def region(layout, layer):
+    index = layout.find_layer(*layer)
+    found = db.Region(layout.top_cell().shapes(index)) if index is not None else db.Region()
+    found.merge()
+    return found
+
+
+def box(left, bottom, right, top):
+    return db.Region(db.Box(tpl.nm(left), tpl.nm(bottom), tpl.nm(right), tpl.nm(top)))
+
+
+# Built cells
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_one_top_cell_of_whole_sites(built, cell):
+    layout = built[cell]
+    assert [top.name for top in layout.top_cells()] == [cell] and layout.cells() == 1
+    boundary = region(layout, tpl.BOUNDARY).bbox()
+    assert (boundary.left, boundary.bottom, boundary.height()) == (0, 0, tpl.nm(tpl.ROW_HEIGHT))
+    assert boundary.width() % tpl.nm(tpl.SITE_WIDTH) == 0
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_rails_and_ties(built, cell):
+    layout = built[cell]
+    width = region(layout, tpl.BOUNDARY).bbox().width() / 1000
+    half = tpl.RAIL_WIDTH / 2
+    tie = tpl.TIE_ACTIV_HALF_HEIGHT
+    for centre in (0.0, tpl.ROW_HEIGHT):
+        rail = box(0, centre - half, width, centre + half)
+        assert (rail - region(layout, tpl.METAL1)).is_empty() and (rail - region(layout, tpl.METAL1_PIN)).is_empty()
+        assert (box(0, centre - tie, width, centre + tie) - region(layout, tpl.ACTIV)).is_empty()
+    assert region(layout, tpl.METAL1).bbox() == box(0, -half, width, tpl.ROW_HEIGHT + half).bbox()
+    assert (box(-tpl.PSD_BEYOND_SIDE, -tpl.TIE_PSD_HALF_HEIGHT, width + tpl.PSD_BEYOND_SIDE, tpl.TIE_PSD_HALF_HEIGHT)
+            - region(layout, tpl.PSD)).is_empty()
+    nwell = region(layout, tpl.NWELL).bbox()
+    assert nwell == box(-tpl.NWELL_BEYOND_SIDE, tpl.NWELL_BOTTOM, width + tpl.NWELL_BEYOND_SIDE,
+                        tpl.ROW_HEIGHT + tpl.NWELL_ABOVE_TOP).bbox()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_port_labelled_on_metal(built, cell):
+    layout = built[cell]
+    texts = [shape.text for shape in layout.top_cell().shapes(layout.find_layer(*tpl.METAL1_LABEL)).each() if shape.is_text()]
+    assert sorted(text.string for text in texts) == sorted(PORTS)
+    metal, pins = region(layout, tpl.METAL1), region(layout, tpl.METAL1_PIN)
+    for text in texts:
+        spot = db.Region(db.Box(text.position(), text.position()).enlarged(1, 1))
+        assert not metal.interacting(spot).is_empty() and not pins.interacting(spot).is_empty(), text.string
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_signal_pins_take_a_via_on_a_track(built, cell):
+    layout = built[cell]
+    metal = region(layout, tpl.METAL1)
+    width = region(layout, tpl.BOUNDARY).bbox().width()
+
+    # Room for a Via1 (0.19 um) with 0.05 um of Metal1 on two sides and 0.01 um on the others
+    for text in (shape.text for shape in layout.top_cell().shapes(layout.find_layer(*tpl.METAL1_LABEL)).each()):
+        if text.string in ("A", "Y"):
+            net = metal.interacting(db.Region(db.Box(text.position(), text.position()).enlarged(1, 1)))
+            centres = net.sized(-145, -105, 2)
+            tracks = [db.Box(track, 0, track + 1, tpl.nm(tpl.ROW_HEIGHT))
+                      for track in range(tpl.nm(tpl.PIN_OFFSET), width, tpl.nm(tpl.PIN_PITCH))]
+            assert not centres.interacting(db.Region(tracks)).is_empty(), text.string
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_metal1_only(built, cell):
+    layout = built[cell]
+    used = {(layout.get_info(index).layer, layout.get_info(index).datatype) for index in layout.layer_indexes()
+            if not layout.top_cell().shapes(index).is_empty()}
+    assert used <= {tpl.ACTIV, tpl.GATPOLY, tpl.CONT, tpl.NSD, tpl.METAL1, tpl.METAL1_PIN, tpl.METAL1_LABEL,
+                    tpl.PSD, tpl.NWELL, tpl.BOUNDARY}
+
+
+def test_gate_count(built):
+    rvs = region(built["bo_clkinv_rvs_4"], tpl.GATPOLY) & region(built["bo_clkinv_rvs_4"], tpl.ACTIV)
+    fvs = region(built["bo_clkinv_fvs_4"], tpl.GATPOLY) & region(built["bo_clkinv_fvs_4"], tpl.ACTIV)
+    assert (rvs.count(), fvs.count()) == (8 + 4, 4 + 4)
+
+
+# Bad requests
+
+def test_unknown_cell(tmp_path):
+    out = tmp_path / "bo_nothing.gds"
+    run = build("bo_nothing", out)
+    assert run.returncode != 0 and "bo_nothing" in run.stderr
+    assert not out.exists() and not list(tmp_path.iterdir())
+
+
+def test_no_output_named(tmp_path):
+    run = build("bo_clkinv_rvs_4", "")
+    assert run.returncode != 0 and "out=" in run.stderr
+
+
+def test_pcells_not_loaded(tmp_path):
+    out = tmp_path / "bo_clkinv_rvs_4.gds"
+    run = build("bo_clkinv_rvs_4", out, klayout_path=tmp_path)
+    assert run.returncode != 0 and "SG13_dev" in run.stderr and not out.exists()
+
+
+def test_unknown_inverter():
+    with pytest.raises(LayoutError, match="bo_nothing"):
+        clkinv.plan("bo_nothing")
+
+
+# Frame limits
+
+def test_pmos_just_fits():
+    plan = clkinv.plan("bo_clkinv_rvs_4")
+    at = clkinv.heights(plan)
+    limit = tpl.PSD_TOP - rules.PSD_I
+    room = round(limit - at["pmos_top"], 3)
+    assert room >= 0
+    clkinv.heights(dataclasses.replace(plan, mp_finger=round(plan.mp_finger + room, 3)))
+    with pytest.raises(LayoutError, match="MP fingers"):
+        clkinv.heights(dataclasses.replace(plan, mp_finger=round(plan.mp_finger + room + 0.01, 3)))
+
+
+@pytest.mark.parametrize("first, second", [(0.74, 0.60), (0.60, 0.74)])
+def test_unequal_nmos_fingers(first, second):
+    plan = dataclasses.replace(clkinv.plan("bo_clkinv_rvs_4"), mn1_finger=first, mn2_finger=second)
+    frame = clkinv.frame(plan)
+    assert frame.nets.count("Y") == plan.pairs and frame.slots.count(None) == 2 * plan.pairs
+    at = clkinv.heights(plan)
+    assert at["nmos_top"] == round(at["nmos_bottom"] + 0.74, 6)
+
+
+def test_finger_off_grid(monkeypatch):
+    monkeypatch.setattr(clkinv, "RVS_MN2_WIDTH", 2.95)
+    with pytest.raises(LayoutError, match="MN2"):
+        clkinv.plan("bo_clkinv_rvs_4")
+
+
+def test_odd_legs(monkeypatch):
+    monkeypatch.setattr(clkinv, "RVS_LEGS", 3)
+    with pytest.raises(LayoutError, match="3 legs"):
+        clkinv.plan("bo_clkinv_rvs_4")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_margins_and_pin_track(cell):
+    plan = clkinv.plan(cell)
+    frame = clkinv.frame(plan)
+    width, x = clkinv.columns(plan, frame)
+    half = (rules.CNT_A + 2 * rules.CNT_C) / 2
+    drawn = [x[index] for index, net in enumerate(frame.nets) if net]
+    assert drawn[0] - half >= rules.ACT_B / 2 and width - drawn[-1] - half >= rules.ACT_B / 2
+    centre = x[frame.shared[(len(frame.shared) - 1) // 2]]
+    assert round((centre - tpl.PIN_OFFSET) / tpl.PIN_PITCH, 6).is_integer()
+
+
+def test_rules_match_kit():
+    table = kit.read_drc_rules(kit.locate().drc_rules)
+    assert {name: table[name] for name in rules.RULES} == rules.RULES

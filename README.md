@@ -1,0 +1,43 @@
+# bolift
+
+bolift is a library of reduced-swing clock cells for IHP SG13G2, built on the kit's sg13_lv devices at 1.2 V. Its core is the RVS clock inverter. A second NMOS, gated by the output, sits in series with the pull-down, so the clock's low level stays near one NMOS threshold while its high level stays at VDD. The clock net then swings about two thirds of the supply, and the energy spent on it drops by about the same share. A reduced-swing clock may only drive NMOS gates, so the library pairs its drivers with a receiver flip-flop whose clock reaches NMOS gates only.
+
+Every cell is drawn by our own generator with the kit's transistor PCells, and is checked against its xschem schematic, which is the source of truth.
+
+## Cells
+
+| cell | function | height | area | sg13g2 counterpart | state |
+|---|---|---|---|---|---|
+| bo_clkinv_rvs_4 | Y = !A, low level near one threshold | 3.78 um | | sg13g2_inv_4, 10.89 um2 | drawn |
+| bo_clkinv_fvs_4 | Y = !A, full swing, reference for the RVS cell | 3.78 um | | sg13g2_inv_4, 10.89 um2 | drawn |
+
+The remaining cells of releases 0.1 and 0.2 (bo_clkbuf_rvs_8, bo_dff_nclk, bo_tap_dh, bo_clkbuf_rvs_16, bo_clkbuf_fvs_8, bo_prvs_clkbuf_2b_8, bo_fill_dh, bo_decap_dh) are not built yet. Each of them stands in signoff/pending.
+
+## Set-up
+
+The build needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, xschem, KLayout with its Python module, ngspice, Magic, Netgen, Icarus Verilog, Yosys and Python 3.11 with pytest. It also needs `signoff`, the sign-off command installed on the build machines. The project configures it in signoff/bolift.toml and never changes or wraps it.
+
+Two commands do all the work from a fresh clone:
+
+```
+make            # build every cell: schematic netlist, layout, LEF, Verilog
+make test       # unit tests, then signoff run signoff/bolift.toml
+```
+
+`make views` copies freshly built LEF and Verilog into lef/ and verilog/, which are committed. signoff compares the committed views with the rebuilt ones on every run.
+
+## Sign-off
+
+`signoff run signoff/bolift.toml` judges the library: the kit's DRC on every cell and on abutted pairs, LVS against the schematic, extraction, LEF against the layout, originality against the kit's cells, and later the Liberty, arcs and the specification rows. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints after the run.
+
+## Layout
+
+| path | contents |
+|---|---|
+| bolift/ | Python package: template, layout generators, LEF and Verilog writers |
+| cells/NAME/ | xschem schematic and symbol of each cell |
+| benches/ | ngspice decks |
+| lef/, lib/, verilog/ | committed views |
+| signoff/ | bolift.toml, bolift.limits.toml (the specification), pending |
+| doc/ | design notes, datasheets, design review |
+| tests/ | unit tests; cases/ holds inputs we write, fixtures/ files from elsewhere, faults/ planted patches |
