@@ -8,8 +8,10 @@ Every cell is drawn by our own generator with the kit's transistor PCells, and i
 
 | cell | function | height | area | sg13g2 counterpart | state |
 |---|---|---|---|---|---|
-| bo_clkinv_rvs_4 | Y = !A, low level near one threshold | 3.78 um | | sg13g2_inv_4, 10.89 um2 | drawn |
-| bo_clkinv_fvs_4 | Y = !A, full swing, reference for the RVS cell | 3.78 um | | sg13g2_inv_4, 10.89 um2 | drawn |
+| bo_clkinv_rvs_4 | Y = !A, low level near one threshold | 3.78 um | 18.144 um2 (4.80 um wide) | sg13g2_inv_4, 10.89 um2 | drawn |
+| bo_clkinv_fvs_4 | Y = !A, full swing, reference for the RVS cell | 3.78 um | 14.515 um2 (3.84 um wide) | sg13g2_inv_4, 10.89 um2 | drawn |
+
+The areas are the figures bo_clkinv_rvs_4.area_um2 and bo_clkinv_fvs_4.area_um2 of `signoff run signoff/bolift.toml` on the layouts of this commit. The RVS cell is wider than the kit's inverter because its pull-down has four legs of MN1 over MN2, and both cells start their NMOS higher than the kit's cells so that the rail tie's pSD keeps its distance from the gates (doc/sizing_clkinv_4.md gives the device sizes).
 
 The remaining cells of releases 0.1 and 0.2 (bo_clkbuf_rvs_8, bo_dff_nclk, bo_tap_dh, bo_clkbuf_rvs_16, bo_clkbuf_fvs_8, bo_prvs_clkbuf_2b_8, bo_fill_dh, bo_decap_dh) are not built yet. Each of them stands in signoff/pending.
 
