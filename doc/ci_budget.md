@@ -1,0 +1,9 @@
+# CI budget
+
+CI must end within 60 minutes on a machine that may have only 2 cores, and we aim for 45 minutes to leave room for package installs. We keep the budget as measured wall time of `bash .ci/run` on a fresh clone with an empty HOME, once on the whole machine and once pinned to 2 cores with `taskset -c 0,1`. Each landing that adds a cell or a bench adds a row.
+
+| landing | cells | benches | 8 cores | 2 cores (taskset) | main parts |
+|---|---|---|---|---|---|
+| foundation | bo_clkinv_rvs_4, bo_clkinv_fvs_4 | none | 43 s | 58 s | unit tests 17 s, signoff run about 20 s (drc and abutment 8 s each) |
+
+The times are the `real` figure of `time bash .ci/run` in a fresh clone of the landing's commit, after the Debian and Python packages were already present on the machine. A first install on a new machine adds the download time of pytest and any missing Debian package.
