@@ -2,8 +2,10 @@
 
 PYTHON ?= python3
 KLAYOUT ?= klayout
-PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2)
+endif
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 

@@ -105,7 +105,7 @@ Energy per cycle from VDD, rows fvs and rvs.
 
 The following figures are arithmetic on the table above and on the rows n2s and n2l at 0 fF. With no load, each extra micrometre of MN2 costs 1.90 fJ (tt) and 1.45 fJ (ss). Divided by VDD times the swing at 0 fF, that is about 1.8 fF per micrometre, so the drawn foot puts about 5 fF on Y (gate and its share of the foot nodes). A straight line through the 20 fF and 65 fF energies crosses the twin's line at 14.3 fF (tt) and 11.5 fF (ss) for the drawn cell, 8.8 fF and 6.9 fF for the narrow foot, and 25.7 fF and 21.2 fF for the wide one. The saving therefore needs an external load of roughly twice the foot's own, and the cell is rated and compared at 65 fF, where it saves 25% (tt) and 29% (ss).
 
-As a cross-check by hand, the energy at 65 fF should be about C·VDD·(VDD − low level) plus the zero-load figure. That gives 101.5 fJ for fvs against 105.0 fJ simulated, and 76.9 fJ for rvs against 78.2 fJ (tt). The slope between 20 and 65 fF is 1.474 fJ/fF for fvs against VDD² = 1.44, and 0.946 fJ/fF for rvs against VDD·(VDD − low level) = 0.96 to 1.01 (tt).
+As a hand calculation, the energy at 65 fF should be about C·VDD·(VDD − low level) plus the zero-load figure. That gives 101.5 fJ for fvs against 105.0 fJ simulated, and 76.9 fJ for rvs against 78.2 fJ (tt). The slope between 20 and 65 fF is 1.474 fJ/fF for fvs against VDD² = 1.44, and 0.946 fJ/fF for rvs against VDD·(VDD − low level) = 0.96 to 1.01 (tt).
 
 ## What was not run
 
