@@ -15,17 +15,21 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/bo_dh_site.lef
 VERILOG := build/verilog/bolift.v
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := build/lib/bolift_typ_1p20V_25C.lib build/lib/bolift_slow_1p08V_125C.lib
 
-.PHONY: all cells schematics layouts lefs verilog views test unit signoff clean
+.PHONY: all cells schematics layouts lefs extracted lib verilog views datasheets test unit signoff clean
 .SECONDEXPANSION:
 
 all: cells
 
-cells: schematics layouts lefs verilog
+cells: schematics layouts lefs lib verilog
 
 schematics: $(SCHEMATICS)
 layouts: $(LAYOUTS)
 lefs: $(LEFS)
+extracted: $(EXTRACTED)
+lib: $(LIBERTY)
 verilog: $(VERILOG)
 
 # schematic to SPICE
@@ -44,13 +48,29 @@ build/lef/%.lef: build/gds/%.gds bolift/lef.py bolift/template.py
 build/lef/bo_dh_site.lef: bolift/lef.py bolift/template.py
 	$(PYTHON) -m bolift.lef --site $@
 
-$(VERILOG): bolift/verilog.py bolift/cells.py
+# extraction for characterisation
+build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice
+	signoff extract signoff/bolift.toml $*
+
+# characterisation, every cell and corner in one run
+$(LIBERTY) &: $(EXTRACTED) $(wildcard lef/*.lef) $(wildcard bolift/characterise/*.py) \
+		bolift/characterise/max_capacitance.toml bolift/cells.py signoff/bolift.limits.toml
+	$(PYTHON) -m bolift.characterise build/lib
+
+# specify delays come from the committed typical Liberty
+$(VERILOG): bolift/verilog.py bolift/cells.py lib/bolift_typ_1p20V_25C.lib
 	$(PYTHON) -m bolift.verilog $@
 
 # refresh the committed views from build/
 views: cells
 	cp $(LEFS) lef/
+	cp $(LIBERTY) lib/
+	$(MAKE) verilog
 	cp $(VERILOG) verilog/
+
+# datasheets read the bench figures of the last signoff run
+datasheets:
+	$(PYTHON) -m bolift.datasheet
 
 test: cells unit signoff
 

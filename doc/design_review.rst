@@ -14,7 +14,7 @@ The plan was given to reviewers who had no part in it, together with the require
    * - With the series NMOS gate tied to VDD the output falls to 0 V. The upper band margin then grows to about +0.50 V and passes, so a fault entry naming it could never be caught. Only the lower margin fails (about -0.30 V).
      - high
      - The series-gate fault names spec:low_band_lo.
-     - The fault entry in signoff run (not built yet, pending)
+     - The series_gate_vdd fault entry in signoff run, caught by spec:low_band_lo at -0.306 V
    * - CI could not finish in 60 minutes on 2 cores. The receiver's constraint tables alone on a 7 by 7 grid need about 3,100 bisections at two corners.
      - high
      - Constraint grids of 4 by 4, searches and load sweeps inside one ngspice process, and a core-minute budget kept from measured run times, with a whole CI run pinned to 2 cores at each landing that adds a cell or a bench. The target is 45 minutes.
@@ -22,15 +22,15 @@ The plan was given to reviewers who had no part in it, together with the require
    * - The RVS low level never settles. It droops from 0.41 V after 1 ns to 0.33 V after 6 ns and 0.14 V after 2 us (tt), so a rising arc depends on how long the output was low, by far more than the 5% or 2 ps that the arcs check allows.
      - high
      - Every figure that depends on the low level is taken after a 2.5 ns low phase (200 MHz). signoff's step_ns is set to the same time, and the characteriser starts each edge from the state that signoff's decks use. The resting level is reported on its own.
-     - A unit test of the characteriser's pre-edge state against signoff's decks, and signoff's arcs check (not built yet, pending)
+     - tests/test_characterise.py holds the pre-edge waveform to a deck that signoff wrote, and signoff's arcs check passes at both corners. signoff lengthens the pre-edge time past 2.5 ns where 4 delays plus 5 slews are longer (3.35 ns at 65 fF, slow corner), and the characteriser follows it. This stands in signoff/pending as a tool row, and the swing bench gives the level after exactly 2.5 ns
    * - Behind a lightly loaded 4x inverter the receiver sees a lower clock level than behind bo_clkbuf_rvs_8 with a spine row (about 46 mV higher), and at a large load the level leaves the band.
      - high
      - signoff drives bo_dff_nclk's clock low at the band top (0.50 V). The noise bench drives a real spine row. RVS outputs carry a max_capacitance at which the band still holds at the slow corner, and the swing bench also runs there.
-     - signoff logic and arcs with levels, the swing rows at max_capacitance, the noise bench (not built yet, pending)
+     - signoff logic and arcs of bo_clkinv_rvs_4 with levels, the swing rows at 200 fF (the Liberty max_capacitance, 31 mV under the band top at the slow corner). The noise bench is not built yet (pending)
    * - The power ratio does not follow at a light load. MN2's gate is a load that only the RVS cell carries, so the saving appears only when the rest of the load exceeds about twice that gate. A 16x at 20 fF plus one pin comes out at 1.02 against its own full-swing version.
      - high
      - The power bench runs at each cell's rated load against the full-swing twin and the kit's cell of the same drive. bo_clkbuf_rvs_16 is compared with sg13g2_buf_16.
-     - spec rows power_ratio and power_vs_kit (not built yet, pending)
+     - spec rows power_ratio and power_vs_kit at 65 fF for bo_clkinv_rvs_4 (0.70 to 0.79 at 200 and 50 MHz). The 8x and 16x cells are not built yet (pending)
    * - Every receiver's clocked NMOS sits at the same gate voltage as MN2 through the low phase and conducts in subthreshold. For 32 receivers this costs about 21 fJ a cycle at 200 MHz against a saving of about 53 fJ, which a bench with one receiver and a capacitor cannot see.
      - high
      - The power bench loads the driver with the extracted netlists of real receivers at 200 MHz and 50 MHz. The receiver keeps its clocked devices out of conducting paths, and idle_current bounds the rest at 120 nA.

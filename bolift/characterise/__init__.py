@@ -1,0 +1,1 @@
+"""ngspice characterisation of the library's cells into Liberty."""

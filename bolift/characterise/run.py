@@ -1,0 +1,163 @@
+"""Running ngspice for every arc, slew and corner on a pool of workers."""
+
+import os
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import deck, measure
+from .settings import NGSPICE_TIMEOUT_S, Corner
+
+KIT = "ihp-sg13g2"
+
+
+class RunError(Exception):
+    pass
+
+
+def spiceinit_path(pdk_root=None):
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RunError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    path = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise RunError(f"the kit's .spiceinit is missing: {path}")
+    return path
+
+
+def ngspice_path():
+    found = shutil.which("ngspice")
+    if found is None:
+        raise RunError("ngspice is not on PATH")
+    return found
+
+
+def check_log(log, source):
+    """ngspice keeps going after many errors, so its log is read as well as its exit code."""
+    for number, line in enumerate(log.splitlines(), start=1):
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or " error:" in lowered or "failed" in lowered \
+                or "doanalyses" in lowered or "timestep too small" in lowered:
+            raise RunError(f"{source}:{number}: {line.strip()}")
+
+
+def run_deck(text, folder, name, spiceinit, timeout=NGSPICE_TIMEOUT_S):
+    """Write name.sp in folder, run ngspice on it there and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    # ngspice starts two OpenMP threads unless told otherwise, and OMP_NUM_THREADS
+    # alone does not stop it, so the kit's .spiceinit gets num_threads added.
+    if not (folder / ".spiceinit").is_file():
+        kit_init = Path(spiceinit).read_text()
+        (folder / ".spiceinit").write_text(kit_init.rstrip("\n") + "\nset num_threads=1\n")
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(text)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice_path(), "-b", deck_path.name], cwd=folder, env=environment,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{deck_path}: ngspice did not finish in {timeout} s") from None
+    log = result.stdout + result.stderr
+    log_path = folder / f"{name}.log"
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise RunError(f"{deck_path}: ngspice exited with {result.returncode}, see {log_path}")
+    check_log(log, str(log_path))
+    return log
+
+
+@dataclass(frozen=True)
+class ArcJob:
+    cell: str
+    kind: object
+    netlist: Path
+    corner: Corner
+    input_rises: bool
+    slew_ns: float
+    loads_pf: tuple
+    steps_ns: tuple
+    round: int = 0
+
+    @property
+    def name(self):
+        sense = "rise" if self.input_rises else "fall"
+        return f"{self.cell}.{self.corner.name}.{self.kind.input}_{sense}.{self.slew_ns:g}.{self.round}"
+
+
+@dataclass(frozen=True)
+class LeakageJob:
+    cell: str
+    kind: object
+    netlist: Path
+    corner: Corner
+
+    @property
+    def name(self):
+        return f"{self.cell}.{self.corner.name}.leakage"
+
+
+@dataclass
+class ArcResult:
+    job: ArcJob
+    edges: list = field(default_factory=list)  # measure.Edge for each load
+
+
+def run_arc(job, folder, spiceinit):
+    text, records = deck.arc_deck(job.cell, job.kind, job.netlist, job.corner, job.input_rises,
+                                  job.slew_ns, job.loads_pf, job.steps_ns, job.name)
+    run_deck(text, folder, job.name, spiceinit)
+    result = ArcResult(job)
+    output_rises = job.kind.output_rises(job.input_rises)
+    for record in records:
+        trace = measure.read_trace(Path(folder) / record.file, deck.columns(job.kind))
+        result.edges.append(measure.measure_edge(
+            trace, job.corner.vdd, job.input_rises, output_rises, record.stimulus.start,
+            f"{job.name} at {record.load_pf * 1000:g} fF"))
+    return result
+
+
+def run_leakage(job, folder, spiceinit):
+    text = deck.leakage_deck(job.cell, job.kind, job.netlist, job.corner)
+    log = run_deck(text, folder, job.name, spiceinit)
+    return measure.parse_leakage(log, f"{Path(folder) / job.name}.log")
+
+
+def default_workers():
+    """One worker for each CPU that this process may run on."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
+
+
+def run_all(jobs, build, workers=None):
+    """Run every job, each worker in its own folder under build; results in job order."""
+    spiceinit = spiceinit_path()
+    ngspice_path()
+    workers = workers or default_workers()
+    local = threading.local()
+    counter = iter(range(1 << 30))
+    lock = threading.Lock()
+
+    def folder():
+        if not hasattr(local, "folder"):
+            with lock:
+                local.folder = Path(build) / f"worker{next(counter)}"
+        return local.folder
+
+    def one(job):
+        if isinstance(job, ArcJob):
+            return run_arc(job, folder(), spiceinit)
+        return run_leakage(job, folder(), spiceinit)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(one, job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise

@@ -1,0 +1,292 @@
+"""Datasheets of the built cells, from the committed Liberty and signoff's bench figures."""
+
+import argparse
+import csv
+import os
+import sys
+from pathlib import Path
+
+from bolift import cells, liberty
+
+CORNERS = (("typ_1p20V_25C", "tt, 1.2 V, 25 C"), ("slow_1p08V_125C", "ss, 1.08 V, 125 C"))
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+
+# input slew of the comparison, on the 60% span scale that both libraries share
+SLEW_NS = 0.0966
+
+FREQUENCIES = (("low_50mhz", 50), ("low_100mhz", 100), ("low_200mhz", 200), ("low_400mhz", 400))
+
+DESCRIPTIONS = {
+    "bo_clkinv_rvs_4": (
+        "bo_clkinv_rvs_4 is the reduced-swing (RVS) clock inverter. A series foot NMOS, gated by the output, "
+        "sits under each pull-down leg, so the output stops falling near one NMOS threshold while its high "
+        "level stays at VDD. Its output may drive only NMOS gates, such as the clock pin of bo_dff_nclk, and wire."
+    ),
+    "bo_clkinv_fvs_4": (
+        "bo_clkinv_fvs_4 is the full-swing reference for bo_clkinv_rvs_4. It has the same pull-up and the "
+        "same MN1 devices with their sources on VSS, so the pair isolates the cost and the saving of the series foot."
+    ),
+}
+
+PORTS = {
+    "A": ("input", "clock input, full swing"),
+    "Y": ("output", "Y = !A"),
+    "VDD": ("supply", "power"),
+    "VSS": ("supply", "ground"),
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def bench_figures(path):
+    """{row: {corner: [values in the order the bench printed them]}} from signoff's spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no bench figures; run signoff first")
+    figures = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: expected the columns row, where and value")
+        for line, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}:{line}: value {record['value']!r} is not a number") from None
+            figures.setdefault(record["row"], {}).setdefault(record["where"], []).append(value)
+    return figures
+
+
+def figure(figures, row, corner, count=1):
+    values = figures.get(row, {}).get(corner)
+    if values is None:
+        raise DatasheetError(f"bench figure {row} is missing at {corner}")
+    if count is None:
+        return values
+    if len(values) != count:
+        raise DatasheetError(f"bench figure {row} at {corner}: expected {count} values, found {len(values)}")
+    return values if count > 1 else values[0]
+
+
+def arc_figures(library, cell_name, load_pf, slew_ns=SLEW_NS):
+    cell = library.find("cell", cell_name)
+    if cell is None:
+        raise DatasheetError(f"{library.name}: no cell {cell_name}")
+    output = next((pin for pin in cell.all("pin") if pin.attributes.get("direction") == "output"), None)
+    if output is None:
+        raise DatasheetError(f"{library.name}: {cell_name} has no output pin")
+    timing = output.find("timing")
+    power = output.find("internal_power")
+    if timing is None or power is None:
+        raise DatasheetError(f"{library.name}: {cell_name} has no timing or internal_power on its output")
+
+    def at(group, kind):
+        table_group = group.find(kind)
+        if table_group is None:
+            raise DatasheetError(f"{library.name}: {cell_name} has no {kind}")
+        return liberty.table(table_group).at(slew_ns, load_pf)
+
+    inputs = [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "input"]
+    leakages = [float(group.attributes["value"]) for group in cell.all("leakage_power")]
+    return {
+        "rise_ps": at(timing, "cell_rise") * 1e3,
+        "fall_ps": at(timing, "cell_fall") * 1e3,
+        "rise_slew_ps": at(timing, "rise_transition") * 1e3,
+        "fall_slew_ps": at(timing, "fall_transition") * 1e3,
+        "rise_energy_fj": at(power, "rise_power") * 1e3,
+        "fall_energy_fj": at(power, "fall_power") * 1e3,
+        "cycle_energy_fj": (at(power, "rise_power") + at(power, "fall_power")) * 1e3,
+        "input_ff": inputs[0].number("capacitance") * 1e3,
+        "leakage_pw": max(leakages) if leakages else float(cell.number("cell_leakage_power")),
+        "area_um2": cell.number("area"),
+    }
+
+
+def _number(value, digits=1):
+    return f"{value:.{digits}f}"
+
+
+def low_level_plot(points, title):
+    """An SVG line plot of the low level against clock frequency, one line a corner."""
+    width, height, left, bottom = 360, 220, 50, 36
+    frequencies = sorted({frequency for series in points.values() for frequency, _ in series})
+    levels = [level for series in points.values() for _, level in series]
+    if not frequencies or not levels:
+        raise DatasheetError("no points to plot")
+    low, high = 0.3, 0.5
+    if min(levels) < low or max(levels) > high:
+        low, high = min(levels) - 0.02, max(levels) + 0.02
+
+    def x(frequency):
+        position = frequencies.index(frequency) / max(len(frequencies) - 1, 1)
+        return left + position * (width - left - 20)
+
+    def y(level):
+        return height - bottom - (level - low) / (high - low) * (height - bottom - 24)
+
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="11">',
+             f'<text x="{left}" y="14">{title}</text>',
+             f'<line x1="{left}" y1="{y(low)}" x2="{width - 20}" y2="{y(low)}" stroke="black"/>',
+             f'<line x1="{left}" y1="{y(low)}" x2="{left}" y2="{y(high)}" stroke="black"/>']
+    for frequency in frequencies:
+        parts.append(f'<text x="{x(frequency):.1f}" y="{height - bottom + 14}" text-anchor="middle">{frequency}</text>')
+    parts.append(f'<text x="{(left + width - 20) / 2:.1f}" y="{height - 6}" text-anchor="middle">clock (MHz)</text>')
+    steps = 4
+    for step in range(steps + 1):
+        level = low + (high - low) * step / steps
+        parts.append(f'<text x="{left - 4}" y="{y(level) + 4:.1f}" text-anchor="end">{level:.2f}</text>')
+    colours = ("#1f4e9c", "#b0341e")
+    for index, (name, series) in enumerate(points.items()):
+        path = " ".join(f"{x(frequency):.1f},{y(level):.1f}" for frequency, level in sorted(series))
+        colour = colours[index % len(colours)]
+        parts.append(f'<polyline fill="none" stroke="{colour}" stroke-width="1.5" points="{path}"/>')
+        parts.append(f'<text x="{width - 130}" y="{30 + 14 * index}" fill="{colour}">{name}</text>')
+    parts.append('<text x="8" y="30">V</text>')
+    parts.append("</svg>")
+    return "\n".join(parts) + "\n"
+
+
+def datasheet(name, ours, kits, figures, plot_name=None):
+    cell = cells.find(name)
+    load_pf = cell.rated_load_ff / 1e3
+    reduced = "rvs" in name
+    lines = [f"<!-- generated by bolift/datasheet.py from lib/ and signoff's bench figures; do not edit -->",
+             f"# {name}", "", DESCRIPTIONS[name], ""]
+
+    lines += ["## Ports", "", "| pin | direction | function |", "|---|---|---|"]
+    for pin in ("A", "Y", "VDD", "VSS"):
+        direction, function = PORTS[pin]
+        lines.append(f"| {pin} | {direction} | {function} |")
+    lines.append("")
+
+    lines += ["## Timing and energy at the rated load", "",
+              f"The figures are read from the Liberty tables at the rated load of {cell.rated_load_ff:g} fF and an "
+              f"input slew of {SLEW_NS * 1e3:g} ps, next to {cell.kit_twin} at the same point of the kit's own Liberty. "
+              "Delays are taken at 50% of VDD in both libraries. Our slews are measured between 60% and 90% of VDD "
+              "and derated by 0.5, so both libraries give them on a 60% span scale. The upper part of an edge is its "
+              "slower tail, so our slew of an edge reads higher than the kit's 20% to 80% slew of the same edge. The energy is the sum of the "
+              "Liberty's rise and fall internal energies, which leaves out the load's own share. The two libraries "
+              "split a cycle's energy between the edges differently (ours books the supply's charge on the edge that "
+              "draws it), so only the sum is compared.", ""]
+    header = "| figure |"
+    rule = "|---|"
+    for corner, label in CORNERS:
+        header += f" {name} ({label}) | {cell.kit_twin} ({label}) |"
+        rule += "---|---|"
+    lines += [header, rule]
+    rows = (("rise delay (ps)", "rise_ps", 1), ("fall delay (ps)", "fall_ps", 1),
+            ("rise slew (ps)", "rise_slew_ps", 1), ("fall slew (ps)", "fall_slew_ps", 1),
+            ("internal energy per cycle (fJ)", "cycle_energy_fj", 2),
+            ("input capacitance (fF)", "input_ff", 2), ("largest leakage (pW)", "leakage_pw", 1),
+            ("area (um2)", "area_um2", 2))
+    values = {corner: (arc_figures(ours[corner], name, load_pf), arc_figures(kits[corner], cell.kit_twin, load_pf))
+              for corner, _ in CORNERS}
+    for label, key, digits in rows:
+        line = f"| {label} |"
+        for corner, _ in CORNERS:
+            mine, kit = values[corner]
+            line += f" {_number(mine[key], digits)} | {_number(kit[key], digits)} |"
+        lines.append(line)
+    lines += ["", "Source: lib/bolift_typ_1p20V_25C.lib and lib/bolift_slow_1p08V_125C.lib, written by "
+              "`python3 -m bolift.characterise` on the netlists of `signoff extract`, and the kit's "
+              "sg13g2_stdcell Liberty of the same corners.", ""]
+
+    if reduced:
+        lines += ["## Reduced swing", "",
+                  "The swing bench drives the cell from bo_clkinv_fvs_4 with a 50 ps ramp at 200 MHz and 50% duty. "
+                  "The low level is the mean output over the last 10% of the 2.5 ns low phase. The band is "
+                  "vth - 0.15 V to vth + 0.05 V, where vth is the constant-current threshold of one MN2 leg "
+                  "measured in the same run.", "",
+                  "| figure | " + " | ".join(label for _, label in CORNERS) + " |",
+                  "|---|" + "---|" * len(CORNERS)]
+        table = {}
+        for corner, _ in CORNERS:
+            vth = figure(figures, "vth", corner)
+            margins = figure(figures, "low_band_lo", corner, 2)
+            lows = [vth - 0.15 + margin for margin in margins]
+            table[corner] = {
+                "threshold vth (V)": vth,
+                f"low level at {cell.rated_load_ff:g} fF (V)": lows[0],
+                f"low level at max_capacitance (V)": lows[1],
+                "band top vth + 0.05 V (V)": vth + 0.05,
+                "low level after 1 us (V)": figure(figures, "rest_level", corner),
+                "high level below VDD (mV)": (0.05 - min(figure(figures, "high_level", corner, None))) * 1e3,
+            }
+        for label in table[CORNERS[0][0]]:
+            digits = 1 if label.endswith("(mV)") else 3
+            lines.append(f"| {label} | " + " | ".join(_number(table[corner][label], digits) for corner, _ in CORNERS) + " |")
+        max_load = ours[CORNERS[0][0]].find("cell", name)
+        max_capacitance = next(pin for pin in max_load.all("pin") if pin.name == "Y").number("max_capacitance")
+        lines += ["", f"The Liberty max_capacitance of Y is {max_capacitance * 1e3:g} fF, the heaviest load at which the "
+                  "low level still lies inside the band at the slow corner with some margin.", ""]
+
+        lines += ["## Low level against clock frequency", "",
+                  f"![low level against clock frequency]({plot_name})", "",
+                  "| clock (MHz) | low phase (ns) | " + " | ".join(label for _, label in CORNERS) + " |",
+                  "|---|---|" + "---|" * len(CORNERS)]
+        for row, frequency in FREQUENCIES:
+            levels = [figure(figures, row, corner) for corner, _ in CORNERS]
+            lines.append(f"| {frequency} | {500 / frequency:g} | " + " | ".join(_number(level, 3) for level in levels) + " |")
+        lines.append("")
+
+    lines += ["## Energy per cycle", "",
+              "The power bench drives each cell from an identical full-swing inverter into the rated load and "
+              "integrates VDD's charge over ten cycles after three cycles of settling. Until bo_dff_nclk exists the "
+              "receivers are a capacitor.", "",
+              "| ratio | clock | " + " | ".join(label for _, label in CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for row, label in (("power_ratio", "bo_clkinv_rvs_4 over bo_clkinv_fvs_4"),
+                       ("power_vs_kit", "bo_clkinv_rvs_4 over sg13g2_inv_4")):
+        for index, clock in enumerate((200, 50)):
+            ratios = [figure(figures, row, corner, 2)[index] for corner, _ in CORNERS]
+            lines.append(f"| {label} | {clock} MHz | " + " | ".join(_number(ratio, 3) for ratio in ratios) + " |")
+    lines += ["", "Source: the swing and power benches (benches/swing.sp, benches/power.sp) as run by "
+              "`signoff run signoff/bolift.toml` on the extracted netlists, read from its spec/values.csv.", ""]
+    return "\n".join(lines)
+
+
+def plot_points(figures):
+    points = {}
+    for corner, label in CORNERS:
+        points[label] = [(frequency, figure(figures, row, corner)) for row, frequency in FREQUENCIES]
+    return points
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the datasheets of the built cells")
+    parser.add_argument("--values", default="build/signoff/bolift/spec/values.csv")
+    parser.add_argument("--out", default="doc/cells")
+    arguments = parser.parse_args(argv)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise DatasheetError("PDK_ROOT is not set")
+
+    figures = bench_figures(arguments.values)
+    names = cells.built_cells()
+    twins = sorted({cells.find(name).kit_twin for name in names})
+    ours = {corner: liberty.read(f"lib/bolift_{corner}.lib") for corner, _ in CORNERS}
+    kits = {corner: liberty.read(Path(pdk_root) / "ihp-sg13g2" / KIT_LIBERTY.format(corner=corner), cells=twins)
+            for corner, _ in CORNERS}
+
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = {}
+    for name in names:
+        plot_name = None
+        if "rvs" in name:
+            plot_name = f"{name}_low_level.svg"
+            written[out / plot_name] = low_level_plot(plot_points(figures), f"{name}, low level at {cells.find(name).rated_load_ff:g} fF")
+        written[out / f"{name}.md"] = datasheet(name, ours, kits, figures, plot_name)
+    for path, text in written.items():
+        temporary = path.with_suffix(path.suffix + ".tmp")
+        temporary.write_text(text)
+        temporary.replace(path)
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DatasheetError, liberty.LibertyError) as error:
+        sys.exit(f"datasheet: {error}")

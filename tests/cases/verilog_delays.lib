@@ -1,0 +1,42 @@
+/* small typical library for the Verilog writer's tests */
+library (verilog_delays) {
+  time_unit : "1ns";
+  cell (bo_clkinv_rvs_4) {
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay) {
+          index_1 ("0.1, 0.5");
+          index_2 ("0.01, 0.1");
+          values ("0.1, 0.2", "0.3, 0.4");
+        }
+        cell_fall (delay) {
+          index_1 ("0.1, 0.5");
+          index_2 ("0.01, 0.1");
+          values ("0.5, 0.9", "0.7, 1.1");
+        }
+      }
+    }
+  }
+  cell (bo_clkinv_fvs_4) {
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay) {
+          index_1 ("0.1, 0.5");
+          index_2 ("0.01, 0.1");
+          values ("0.02, 0.02", "0.02, 0.02");
+        }
+        cell_fall (delay) {
+          index_1 ("0.1, 0.5");
+          index_2 ("0.01, 0.1");
+          values ("0.03, 0.03", "0.03, 0.03");
+        }
+      }
+    }
+  }
+}

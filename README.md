@@ -8,12 +8,14 @@ Every cell is drawn by our own generator with the kit's transistor PCells, and i
 
 | cell | function | height | area | sg13g2 counterpart | state |
 |---|---|---|---|---|---|
-| bo_clkinv_rvs_4 | Y = !A, low level near one threshold | 3.78 um | 18.144 um2 (4.80 um wide) | sg13g2_inv_4, 10.89 um2 | drawn |
-| bo_clkinv_fvs_4 | Y = !A, full swing, reference for the RVS cell | 3.78 um | 14.515 um2 (3.84 um wide) | sg13g2_inv_4, 10.89 um2 | drawn |
+| bo_clkinv_rvs_4 | Y = !A, low level near one threshold | 3.78 um | 18.144 um2 (4.80 um wide) | sg13g2_inv_4, 10.89 um2 | characterised |
+| bo_clkinv_fvs_4 | Y = !A, full swing, reference for the RVS cell | 3.78 um | 14.515 um2 (3.84 um wide) | sg13g2_inv_4, 10.89 um2 | characterised |
 
 The areas are the figures bo_clkinv_rvs_4.area_um2 and bo_clkinv_fvs_4.area_um2 of `signoff run signoff/bolift.toml` on the layouts of this commit. The RVS cell is wider than the kit's inverter because its pull-down has four legs of MN1 over MN2, and both cells start their NMOS higher than the kit's cells so that the rail tie's pSD keeps its distance from the gates (doc/sizing_clkinv_4.md gives the device sizes).
 
 The remaining cells of releases 0.1 and 0.2 (bo_clkbuf_rvs_8, bo_dff_nclk, bo_tap_dh, bo_clkbuf_rvs_16, bo_clkbuf_fvs_8, bo_prvs_clkbuf_2b_8, bo_fill_dh, bo_decap_dh) are not built yet. Each of them stands in signoff/pending.
+
+Each built cell has a datasheet in doc/cells/ with its timing and energy next to the kit's inverter, and the RVS cell's low level at its rated load of 65 fF and at its max_capacitance of 200 fF. At 200 MHz and 65 fF, bo_clkinv_rvs_4 ends its low phase at 0.40 V, and the clock net takes 0.74 (tt) and 0.70 (ss) of the energy of bo_clkinv_fvs_4 (the power_ratio figures of `signoff run signoff/bolift.toml`). Its fall is slow because the series foot has little overdrive near the 50% point (258 ps at tt against 91 ps for sg13g2_inv_4), and its rise is faster than the kit's because it starts from the low level.
 
 ## Set-up
 
@@ -22,11 +24,13 @@ The build needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, xschem, KLayout
 Two commands do all the work from a fresh clone:
 
 ```
-make            # build every cell: schematic netlist, layout, LEF, Verilog
+make            # build every cell: schematic netlist, layout, LEF, extraction, Liberty, Verilog
 make test       # unit tests, then signoff run signoff/bolift.toml
 ```
 
-`make views` copies freshly built LEF and Verilog into lef/ and verilog/, which are committed. signoff compares the committed views with the rebuilt ones on every run.
+`make views` copies freshly built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed. signoff compares the committed views with the rebuilt ones on every run. `make datasheets` rewrites doc/cells/ from the committed Liberty and the bench figures of the last signoff run.
+
+The Liberty files are characterised by our own ngspice-based characteriser (bolift/characterise/, described in doc/characterisation.md) on the netlists that `signoff extract` writes, at typ_1p20V_25C (tt, 1.2 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C). Delays are taken at 50% of VDD. Slews are taken between 60% and 90% of VDD, inside the reduced swing, with a slew_derate_from_library of 0.5.
 
 ## Sign-off
 
@@ -36,9 +40,9 @@ make test       # unit tests, then signoff run signoff/bolift.toml
 
 | path | contents |
 |---|---|
-| bolift/ | Python package: template, layout generators, LEF and Verilog writers |
+| bolift/ | Python package: template, layout generators, LEF, Liberty and Verilog writers, characteriser, datasheets |
 | cells/NAME/ | xschem schematic and symbol of each cell |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks: the specification's benches, the sizing study, the review's probes |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | bolift.toml, bolift.limits.toml (the specification), pending |
 | doc/ | design notes, datasheets, design review |

@@ -109,4 +109,4 @@ As a hand calculation, the energy at 65 fF should be about C·VDD·(VDD − low 
 
 ## What was not run
 
-These are plain devices without wiring or layout parasitics, at one input slew, at two corners and with no mismatch. The cells' own figures come from the extracted netlists and the characterisation benches. The resting level after 1 us and the level against clock frequency were not run here.
+These are plain devices without wiring or layout parasitics, at one input slew, at two corners and with no mismatch. The cells' own figures come from the extracted netlists and the characterisation benches. The resting level after 1 us and the level against clock frequency were not run here. The swing bench measures both on the extracted cell, and doc/cells/bo_clkinv_rvs_4.md gives them.
