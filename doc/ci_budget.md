@@ -5,5 +5,6 @@ CI must end within 60 minutes on a machine that may have only 2 cores, and we ai
 | landing | cells | benches | 8 cores | 2 cores (taskset) | main parts |
 |---|---|---|---|---|---|
 | foundation | bo_clkinv_rvs_4, bo_clkinv_fvs_4 | none | 43 s | 58 s | unit tests 17 s, signoff run about 20 s (drc and abutment 8 s each) |
+| characterisation | the same two | swing, power, one planted fault | 82 s | 119 s | characterisation 15 s (25 s on 2 cores), unit tests 26 s, signoff run 37 s with the fault at 18 s and spec at 12 s |
 
 The times are the `real` figure of `time bash .ci/run` in a fresh clone of the landing's commit, after the Debian and Python packages were already present on the machine. A first install on a new machine adds the download time of pytest and any missing Debian package.
