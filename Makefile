@@ -53,9 +53,9 @@ build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice
 	signoff extract signoff/bolift.toml $*
 
 # characterisation, every cell and corner in one run
-$(LIBERTY) &: $(EXTRACTED) $(wildcard lef/*.lef) $(wildcard bolift/characterise/*.py) \
+$(LIBERTY) &: $(EXTRACTED) $(LEFS) $(wildcard bolift/characterise/*.py) \
 		bolift/characterise/max_capacitance.toml bolift/cells.py signoff/bolift.limits.toml
-	$(PYTHON) -m bolift.characterise build/lib
+	$(PYTHON) -m bolift.characterise --lef build/lef build/lib
 
 # specify delays come from the committed typical Liberty
 $(VERILOG): bolift/verilog.py bolift/cells.py lib/bolift_typ_1p20V_25C.lib

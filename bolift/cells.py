@@ -18,7 +18,7 @@ CELLS = (
     Cell("bo_clkinv_rvs_4", "Y = !A, reduced low level", 3.78, "0.1", True, 65.0, "sg13g2_inv_4"),
     Cell("bo_clkinv_fvs_4", "Y = !A, full swing", 3.78, "0.1", True, 65.0, "sg13g2_inv_4"),
     Cell("bo_clkbuf_rvs_8", "X = A, reduced low level", 7.56, "0.1", False, 130.0, "sg13g2_buf_8"),
-    Cell("bo_dff_nclk", "Q = D on rising CLK", 3.78, "0.1", False),
+    Cell("bo_dff_nclk", "Q = D on rising CLK", 3.78, "0.1", True, 10.0, "sg13g2_dfrbp_1"),
     Cell("bo_tap_dh", "well ties", 7.56, "0.1", False),
     Cell("bo_clkbuf_rvs_16", "X = A, reduced low level", 7.56, "0.2", False, 260.0, "sg13g2_buf_16"),
     Cell("bo_clkbuf_fvs_8", "X = A, full swing", 7.56, "0.2", False, 130.0, "sg13g2_buf_8"),

@@ -16,6 +16,12 @@ SLEW_NS = 0.0966
 
 FREQUENCIES = (("low_50mhz", 50), ("low_100mhz", 100), ("low_200mhz", 200), ("low_400mhz", 400))
 
+FLOPS = ("bo_dff_nclk",)
+
+# noise bench rows of the specification, with the figure a datasheet shows at each corner
+NOISE_ROWS = (("noise_margin", "noise margin, smallest (V)", min, 3),
+              ("idle_current", "low-phase supply current, largest (nA)", max, 1))
+
 DESCRIPTIONS = {
     "bo_clkinv_rvs_4": (
         "bo_clkinv_rvs_4 is the reduced-swing (RVS) clock inverter. A series foot NMOS, gated by the output, "
@@ -34,6 +40,21 @@ PORTS = {
     "VDD": ("supply", "power"),
     "VSS": ("supply", "ground"),
 }
+
+FLOP_DESCRIPTION = (
+    "bo_dff_nclk is the receiver flip-flop of the reduced-swing clock. It stores D on the rising edge of CLK, "
+    "and CLK reaches NMOS gates only, so its clock pin may sit at the elevated low level of a bolift RVS driver. "
+    "At the rising edge one of two precharged nodes, SB or RB, discharges through a stack of two clocked NMOS "
+    "devices, and a small latch keeps the result on Q."
+)
+
+FLOP_PORTS = (
+    ("D", "input", "data, full swing"),
+    ("CLK", "input", "clock, low level up to 0.50 V, high level VDD; drives NMOS gates only"),
+    ("Q", "output", "Q = D stored at the rising edge of CLK"),
+    ("VDD", "supply", "power"),
+    ("VSS", "supply", "ground"),
+)
 
 
 class DatasheetError(Exception):
@@ -102,6 +123,171 @@ def arc_figures(library, cell_name, load_pf, slew_ns=SLEW_NS):
         "leakage_pw": max(leakages) if leakages else float(cell.number("cell_leakage_power")),
         "area_um2": cell.number("area"),
     }
+
+
+def table_value(group, kind, first, second=None, what=""):
+    """A table of group at (first, second); a scalar table gives its one value."""
+    table_group = group.find(kind)
+    if table_group is None:
+        raise DatasheetError(f"{what}: no {kind}")
+    try:
+        table = liberty.table(table_group)
+        if "index_1" not in table_group.complex:
+            return table.values[0][0]
+        return table.at(first, 0.0 if second is None else second)
+    except liberty.LibertyError as error:
+        raise DatasheetError(f"{what}: {kind}: {error}") from None
+
+
+def timing_groups(pin, timing_type, related):
+    return [group for group in pin.all("timing")
+            if group.attributes.get("timing_type") == timing_type
+            and group.attributes.get("related_pin", "").strip('"') == related]
+
+
+def flop_figures(library, cell_name, load_pf, slew_ns=SLEW_NS):
+    """Clock-to-Q, setup, hold, pin capacitances, energies, leakage and area of a D flip-flop."""
+    cell = library.find("cell", cell_name)
+    if cell is None:
+        raise DatasheetError(f"{library.name}: no cell {cell_name}")
+    what = f"{library.name}: {cell_name}"
+    pins = {pin.name: pin for pin in cell.all("pin")}
+    for name in ("D", "CLK", "Q"):
+        if name not in pins:
+            raise DatasheetError(f"{what} has no pin {name}")
+    edge = timing_groups(pins["Q"], "rising_edge", "CLK")
+    setup = timing_groups(pins["D"], "setup_rising", "CLK")
+    hold = timing_groups(pins["D"], "hold_rising", "CLK")
+    if len(edge) != 1 or len(setup) != 1 or len(hold) != 1:
+        raise DatasheetError(f"{what}: expected one CLK to Q arc and one setup and one hold group on D, "
+                             f"found {len(edge)}, {len(setup)} and {len(hold)}")
+    capture = [group for group in pins["Q"].all("internal_power")
+               if group.attributes.get("related_pin", "").strip('"') == "CLK"]
+    if len(capture) != 1:
+        raise DatasheetError(f"{what}: expected one internal_power from CLK on Q, found {len(capture)}")
+    clock_groups = pins["CLK"].all("internal_power")
+    data_groups = pins["D"].all("internal_power")
+    if not clock_groups or not data_groups:
+        raise DatasheetError(f"{what}: no internal_power on CLK or D")
+
+    def pin_cycle(groups, name):
+        # a rise and a fall of the pin, averaged over the groups' conditions
+        return sum(table_value(group, "rise_power", slew_ns, what=f"{what} {name}")
+                   + table_value(group, "fall_power", slew_ns, what=f"{what} {name}") for group in groups) / len(groups)
+
+    leakages = [float(group.attributes["value"]) for group in cell.all("leakage_power")]
+    return {
+        "rise_ps": table_value(edge[0], "cell_rise", slew_ns, load_pf, what) * 1e3,
+        "fall_ps": table_value(edge[0], "cell_fall", slew_ns, load_pf, what) * 1e3,
+        "rise_slew_ps": table_value(edge[0], "rise_transition", slew_ns, load_pf, what) * 1e3,
+        "fall_slew_ps": table_value(edge[0], "fall_transition", slew_ns, load_pf, what) * 1e3,
+        "setup_rise_ps": table_value(setup[0], "rise_constraint", slew_ns, slew_ns, what) * 1e3,
+        "setup_fall_ps": table_value(setup[0], "fall_constraint", slew_ns, slew_ns, what) * 1e3,
+        "hold_rise_ps": table_value(hold[0], "rise_constraint", slew_ns, slew_ns, what) * 1e3,
+        "hold_fall_ps": table_value(hold[0], "fall_constraint", slew_ns, slew_ns, what) * 1e3,
+        "capture_energy_fj": (table_value(capture[0], "rise_power", slew_ns, load_pf, what)
+                              + table_value(capture[0], "fall_power", slew_ns, load_pf, what)) / 2 * 1e3,
+        "clock_energy_fj": pin_cycle(clock_groups, "CLK") * 1e3,
+        "data_energy_fj": pin_cycle(data_groups, "D") * 1e3,
+        "clock_ff": pins["CLK"].number("capacitance") * 1e3,
+        "data_ff": pins["D"].number("capacitance") * 1e3,
+        "leakage_nw": (max(leakages) if leakages else float(cell.number("cell_leakage_power"))) / 1e3,
+        "area_um2": cell.number("area"),
+    }
+
+
+def leakage_states(library, cell_name):
+    """{when: pW} of every leakage_power group of a cell."""
+    cell = library.find("cell", cell_name)
+    found = {}
+    for group in cell.all("leakage_power"):
+        when = group.attributes.get("when", "").strip('"')
+        if not when:
+            raise DatasheetError(f"{library.name}: {cell_name} has a leakage_power with no when")
+        found[when] = float(group.attributes["value"])
+    return found
+
+
+def noise_lines(figures):
+    """The noise bench's rows at each corner, or a plain statement that the bench did not run."""
+    missing = [row for row, _, _, _ in NOISE_ROWS if row not in figures]
+    if missing:
+        return [f"The noise bench figures ({', '.join(missing)}) are not in signoff's spec/values.csv, so the "
+                "noise margin and the low-phase supply current were not run for this datasheet.", ""]
+    lines = ["| figure | " + " | ".join(label for _, label in CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for row, label, pick, digits in NOISE_ROWS:
+        values = [pick(figure(figures, row, corner, None)) for corner, _ in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(_number(value, digits) for value in values) + " |")
+    return lines + [""]
+
+
+def flop_datasheet(name, ours, kits, figures):
+    cell = cells.find(name)
+    if not cell.kit_twin or cell.rated_load_ff <= 0:
+        raise DatasheetError(f"{name} needs a kit twin and a rated load in bolift/cells.py")
+    load_pf = cell.rated_load_ff / 1e3
+    lines = ["<!-- generated by bolift/datasheet.py from lib/ and signoff's bench figures; do not edit -->",
+             f"# {name}", "", FLOP_DESCRIPTION, ""]
+
+    lines += ["## Ports", "", "| pin | direction | function |", "|---|---|---|"]
+    lines += [f"| {pin} | {direction} | {function} |" for pin, direction, function in FLOP_PORTS]
+    lines.append("")
+
+    lines += ["## Timing and energy", "",
+              f"The figures are read from the Liberty tables at a D and CLK slew of {SLEW_NS * 1e3:g} ps and a "
+              f"load on Q of {cell.rated_load_ff:g} fF, next to {cell.kit_twin} at the same point of the kit's "
+              "own Liberty. Our CLK is driven from 0.50 V to VDD, and its delay and constraint thresholds are "
+              "50% of that swing (0.85 V at 1.2 V). Setup and hold are the shortest times at which Q still "
+              "takes the new value no more than 10% later than with D far from the edge. The capture energy is "
+              "the mean of the internal energies of a rising and a falling Q. The clock energy is a rise and a "
+              "fall of CLK that leaves Q as it is, and the data energy a rise and a fall of D with CLK low.", ""]
+    header, rule = "| figure |", "|---|"
+    for corner, label in CORNERS:
+        header += f" {name} ({label}) | {cell.kit_twin} ({label}) |"
+        rule += "---|---|"
+    lines += [header, rule]
+    rows = (("clock to Q rise (ps)", "rise_ps", 1), ("clock to Q fall (ps)", "fall_ps", 1),
+            ("Q rise slew (ps)", "rise_slew_ps", 1), ("Q fall slew (ps)", "fall_slew_ps", 1),
+            ("setup, D rising (ps)", "setup_rise_ps", 1), ("setup, D falling (ps)", "setup_fall_ps", 1),
+            ("hold, D rising (ps)", "hold_rise_ps", 1), ("hold, D falling (ps)", "hold_fall_ps", 1),
+            ("CLK capacitance (fF)", "clock_ff", 2), ("D capacitance (fF)", "data_ff", 2),
+            ("capture energy (fJ)", "capture_energy_fj", 2), ("clock energy (fJ)", "clock_energy_fj", 3),
+            ("data energy (fJ)", "data_energy_fj", 2), ("largest leakage (nW)", "leakage_nw", 3),
+            ("area (um2)", "area_um2", 2))
+    values = {corner: (flop_figures(ours[corner], name, load_pf), flop_figures(kits[corner], cell.kit_twin, load_pf))
+              for corner, _ in CORNERS}
+    for label, key, digits in rows:
+        line = f"| {label} |"
+        for corner, _ in CORNERS:
+            mine, kit = values[corner]
+            line += f" {_number(mine[key], digits)} | {_number(kit[key], digits)} |"
+        lines.append(line)
+    lines += ["", f"Note that {cell.kit_twin} also has an asynchronous reset and a Q_N output, and that its "
+              "slews are 20% to 80% times, where ours are 60% to 90% times derated by 0.5.", ""]
+
+    lines += ["## Leakage by state", "",
+              "CLK low means 0.50 V, the top of the low-level band. With CLK high and D opposite to Q, the restore "
+              "device of the node that fell at the last edge fights the clocked hold until CLK falls, so that state "
+              "draws a steady current.", "",
+              "| state | " + " | ".join(label for _, label in CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    states = {corner: leakage_states(ours[corner], name) for corner, _ in CORNERS}
+    for when in states[CORNERS[0][0]]:
+        if any(when not in states[corner] for corner, _ in CORNERS):
+            raise DatasheetError(f"{name}: leakage state {when} is missing at a corner")
+        lines.append(f"| {when} | " + " | ".join(f"{states[corner][when] / 1e3:.3g} nW" for corner, _ in CORNERS) + " |")
+    lines.append("")
+
+    lines += ["## Noise margin and low-phase current", "",
+              "The noise bench (benches/noise.sp) drives the clock pin from a real RVS driver, couples a disturbance "
+              "onto the clock net in the low phase with D opposite to Q, and reports the largest one after which Q "
+              "still holds. It also reports the receiver's mean supply current late in the low phase, the worst of "
+              "the four combinations of D and Q.", ""]
+    lines += noise_lines(figures)
+    lines += ["Source: lib/bolift_typ_1p20V_25C.lib and lib/bolift_slow_1p08V_125C.lib, written by "
+              "`python3 -m bolift.characterise` on the netlist of `signoff extract`, the kit's sg13g2_stdcell "
+              "Liberty of the same corners, and the noise bench as run by `signoff run signoff/bolift.toml`, "
+              "read from its spec/values.csv.", ""]
+    return "\n".join(lines)
 
 
 def _number(value, digits=1):
@@ -232,9 +418,11 @@ def datasheet(name, ours, kits, figures, plot_name=None):
         lines.append("")
 
     lines += ["## Energy per cycle", "",
-              "The power bench drives each cell from an identical full-swing inverter into the rated load and "
-              "integrates VDD's charge over ten cycles after three cycles of settling. Until bo_dff_nclk exists the "
-              "receivers are a capacitor.", "",
+              "The power bench drives each cell from an identical full-swing inverter into a row of the rated "
+              "load, 16 bo_dff_nclk clock pins and the rest as wire. Their data turns in the low phase, every "
+              "other cycle for half of the receivers and every tenth cycle for the others, so some receivers "
+              "hold D opposite to Q for part of a low phase. The bench integrates the charge from the inverter's "
+              "and the receivers' VDD over ten cycles after three cycles of settling.", "",
               "| ratio | clock | " + " | ".join(label for _, label in CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for row, label in (("power_ratio", "bo_clkinv_rvs_4 over bo_clkinv_fvs_4"),
                        ("power_vs_kit", "bo_clkinv_rvs_4 over sg13g2_inv_4")):
@@ -273,6 +461,9 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     written = {}
     for name in names:
+        if name in FLOPS:
+            written[out / f"{name}.md"] = flop_datasheet(name, ours, kits, figures)
+            continue
         plot_name = None
         if "rvs" in name:
             plot_name = f"{name}_low_level.svg"

@@ -22,6 +22,9 @@ class Model:
     inputs: tuple
     outputs: tuple
     body: tuple
+    registers: tuple = ()
+    clock: str = ""   # the arcs start at its rising edge
+    data: str = ""    # checked against the clock by $setup and $hold
 
 
 @dataclass(frozen=True)
@@ -32,14 +35,28 @@ class Arc:
     fall_ns: float
 
 
+@dataclass(frozen=True)
+class Check:
+    kind: str        # setup or hold
+    data: str
+    clock: str
+    limit_ns: float
+
+
 # Supplies are left out of the ports, as in the kit's own models, so that a
 # gate-level netlist from the block flow can use the cells as they are.
 INVERTER = Model(inputs=("A",), outputs=("Y",), body=("assign Y = ~A;",))
+FLIP_FLOP = Model(inputs=("D", "CLK"), outputs=("Q",), body=("always @(posedge CLK) Q <= D;",),
+                  registers=("Q",), clock="CLK", data="D")
 
 MODELS = {
     "bo_clkinv_rvs_4": INVERTER,
     "bo_clkinv_fvs_4": INVERTER,
+    "bo_dff_nclk": FLIP_FLOP,
 }
+
+# $setup and $hold are read from the constraint tables at this D and CLK slew (ns)
+CHECK_SLEW_NS = REFERENCE_SLEW_NS
 
 
 class ModelError(ValueError):
@@ -54,17 +71,32 @@ def model_of(name):
         raise ModelError(f"no Verilog model for cell '{name}' (models: {known})") from None
 
 
-def specify_lines(name, model, arcs):
+def specify_lines(name, model, arcs, checks=()):
     lines = ["  specify"]
     for arc in arcs:
         if arc.related not in model.inputs or arc.pin not in model.outputs:
             raise ModelError(f"cell '{name}' has no arc from {arc.related} to {arc.pin}")
-        lines.append(f"    ({arc.related} => {arc.pin}) = ({arc.rise_ns:.3f}, {arc.fall_ns:.3f});")
+        if model.clock:
+            if arc.related != model.clock:
+                raise ModelError(f"cell '{name}' has arcs only from its clock {model.clock}, not {arc.related}")
+            path = f"(posedge {arc.related} => ({arc.pin} +: {model.data}))"
+        else:
+            path = f"({arc.related} => {arc.pin})"
+        lines.append(f"    {path} = ({arc.rise_ns:.3f}, {arc.fall_ns:.3f});")
+    for check in checks:
+        if (check.data, check.clock) != (model.data, model.clock):
+            raise ModelError(f"cell '{name}' has no {check.kind} check of {check.data} against {check.clock}")
+        if check.kind == "setup":
+            lines.append(f"    $setup({check.data}, posedge {check.clock}, {check.limit_ns:.3f});")
+        elif check.kind == "hold":
+            lines.append(f"    $hold(posedge {check.clock}, {check.data}, {check.limit_ns:.3f});")
+        else:
+            raise ModelError(f"cell '{name}': unknown timing check '{check.kind}'")
     lines.append("  endspecify")
     return lines
 
 
-def module_text(name, arcs=()):
+def module_text(name, arcs=(), checks=()):
     model = model_of(name)
     ports = model.inputs + model.outputs
     lines = [
@@ -72,21 +104,24 @@ def module_text(name, arcs=()):
         f"module {name} ({', '.join(ports)});",
         f"  input {', '.join(model.inputs)};",
         f"  output {', '.join(model.outputs)};",
-        "",
     ]
+    if model.registers:
+        lines.append(f"  reg {', '.join(model.registers)};")
+    lines.append("")
     lines += [f"  {line}" for line in model.body]
-    if arcs:
-        lines += [""] + specify_lines(name, model, arcs)
+    if arcs or checks:
+        lines += [""] + specify_lines(name, model, arcs, checks)
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
-def library_text(names, arcs=None, note=None):
+def library_text(names, arcs=None, note=None, checks=None):
     arcs = arcs or {}
-    unknown = sorted(set(arcs) - set(names))
+    checks = checks or {}
+    unknown = sorted((set(arcs) | set(checks)) - set(names))
     if unknown:
         raise ModelError(f"arcs given for cells that are not written: {', '.join(unknown)}")
-    modules = [module_text(name, arcs.get(name, ())) for name in names]
+    modules = [module_text(name, arcs.get(name, ()), checks.get(name, ())) for name in names]
     header = HEADER + ([f"// {note}"] if note else [])
     return "\n".join(header) + "\n\n" + "\n".join(modules)
 
@@ -104,7 +139,7 @@ def table_delay(path, name, timing, kind, slew_ns, load_pf):
     return delay
 
 
-def liberty_arcs(path, names, slew_ns=REFERENCE_SLEW_NS):
+def liberty_arcs(path, names, slew_ns=REFERENCE_SLEW_NS, load_pf=None):
     """Rise and fall delay of every model arc, read from the Liberty at slew_ns and the cell's rated load."""
     try:
         library = liberty.read(path, cells=names)
@@ -116,24 +151,63 @@ def liberty_arcs(path, names, slew_ns=REFERENCE_SLEW_NS):
     arcs = {}
     for name in names:
         model = model_of(name)
-        load_pf = cells.find(name).rated_load_ff / 1000
-        if load_pf <= 0:
+        load = cells.find(name).rated_load_ff / 1000 if load_pf is None else load_pf
+        if load <= 0:
             raise ModelError(f"cell '{name}' has no rated load to read its delays at")
         cell = library.find("cell", name)
         arcs[name] = []
+        if cell is None:
+            raise ModelError(f"{path}: no cell {name}")
         for output in model.outputs:
             pin = cell.find("pin", output)
             if pin is None:
                 raise ModelError(f"{path}: {name} has no pin {output}")
-            for related in model.inputs:
+            for related in ((model.clock,) if model.clock else model.inputs):
                 timing = [group for group in pin.all("timing")
                           if group.attributes.get("related_pin", "").strip('"') == related]
                 if len(timing) != 1:
                     raise ModelError(f"{path}: {name} has {len(timing)} timing groups from {related} to {output}")
-                rise, fall = (table_delay(path, name, timing[0], kind, slew_ns, load_pf)
+                rise, fall = (table_delay(path, name, timing[0], kind, slew_ns, load)
                               for kind in ("cell_rise", "cell_fall"))
                 arcs[name].append(Arc(related, output, rise, fall))
     return arcs
+
+
+def liberty_checks(path, names, slew_ns=CHECK_SLEW_NS):
+    """$setup and $hold of each flip-flop: the larger of the rise and fall constraint at slew_ns for D and CLK."""
+    try:
+        library = liberty.read(path, cells=names)
+    except (liberty.LibertyError, OSError, UnicodeDecodeError) as error:
+        raise ModelError(str(error)) from None
+    checks = {}
+    for name in names:
+        model = model_of(name)
+        if not model.clock:
+            continue
+        cell = library.find("cell", name)
+        if cell is None:
+            raise ModelError(f"{path}: no cell {name}")
+        pin = cell.find("pin", model.data)
+        if pin is None:
+            raise ModelError(f"{path}: {name} has no pin {model.data}")
+        checks[name] = []
+        for kind in ("setup", "hold"):
+            timing = [group for group in pin.all("timing")
+                      if group.attributes.get("timing_type") == f"{kind}_rising"
+                      and group.attributes.get("related_pin", "").strip('"') == model.clock]
+            if len(timing) != 1:
+                raise ModelError(f"{path}: {name} has {len(timing)} {kind}_rising groups on {model.data}")
+            limits = []
+            for table_kind in ("rise_constraint", "fall_constraint"):
+                group = timing[0].find(table_kind)
+                if group is None:
+                    raise ModelError(f"{path}: {name} {kind}_rising has no {table_kind}")
+                try:
+                    limits.append(liberty.table(group).at(slew_ns, slew_ns))
+                except liberty.LibertyError as error:
+                    raise ModelError(f"{path}: {name} {kind}_rising {table_kind}: {error}") from None
+            checks[name].append(Check(kind, model.data, model.clock, max(limits)))
+    return checks
 
 
 def main(argv=None):
@@ -144,8 +218,12 @@ def main(argv=None):
     names = cells.built_cells()
     note = (f"specify delays from {Path(args.liberty).name} at an input slew of "
             f"{REFERENCE_SLEW_NS:g} ns and each cell's rated load")
+    if any(model_of(name).clock for name in names if name in MODELS):
+        note += (f"; $setup and $hold, the larger of rise and fall, at D and CLK slews of "
+                 f"{CHECK_SLEW_NS:g} ns")
     try:
-        text = library_text(names, liberty_arcs(args.liberty, names), note)
+        text = library_text(names, liberty_arcs(args.liberty, names), note,
+                            liberty_checks(args.liberty, names))
         write_atomic(args.output, text)
     except (ModelError, OSError) as error:
         print(f"bolift.verilog: {error}", file=sys.stderr)

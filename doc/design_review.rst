@@ -34,7 +34,7 @@ The plan was given to reviewers who had no part in it, together with the require
    * - Every receiver's clocked NMOS sits at the same gate voltage as MN2 through the low phase and conducts in subthreshold. For 32 receivers this costs about 21 fJ a cycle at 200 MHz against a saving of about 53 fJ, which a bench with one receiver and a capacitor cannot see.
      - high
      - The power bench loads the driver with the extracted netlists of real receivers at 200 MHz and 50 MHz. The receiver keeps its clocked devices out of conducting paths, and idle_current bounds the rest at 120 nA.
-     - power rows at both frequencies, idle_current (not built yet, pending)
+     - power rows at both frequencies, idle_current (worst 106 nA, extracted, behind bo_clkinv_rvs_4 at 65 fF)
    * - Rail ties drawn with the kit's ntap1 and ptap1 PCells cannot be smaller than 0.78 by 0.78 um. Beside a kit cell in the flipped row below, Activ and pSD then come within Act.b and pSD.d of the neighbour, and against sg13g2_dfrbp_1 the shapes touch.
      - high
      - Rail ties are plain Activ, Cont, pSD and nSD strips drawn from the template. PCells are used for transistors only. library.abuts adds sg13g2_dfrbp_1 to the abutment check.
@@ -46,7 +46,7 @@ The plan was given to reviewers who had no part in it, together with the require
    * - A single fault entry cannot name "noise_margin or idle_current" for the receiver's PMOS-gate fault. An inverter on CLK trips near 0.55 V, so the margin may not move.
      - medium
      - The entry names spec:idle_current behind a real driver. A noise_margin entry is added only once a run shows it failing. Until then it is a listed miss.
-     - The fault entry on idle_current (not built yet, pending)
+     - The receiver_pmos_clock fault entry on idle_current (1.5 to 3.9 uA on the patched schematic). noise_margin does not fail under that fault (0.40 V at tt and 0.28 V at ss, both above 0.1 V), so it has no entry and stands as a listed miss below
    * - With CNT = 00 no leg discharges fdb and the PRVS output already swings fully, so a stuck POWERMODE would pass a check made at that code.
      - medium
      - prvs_full is measured at CNT = 11, the code with the highest low level.
@@ -54,7 +54,7 @@ The plan was given to reviewers who had no part in it, together with the require
    * - A thin-oxide NMOS whose drain sits at VDD conducts 1.27 uA at a 0.40 V gate (tt, 1 um), so 32 receivers would cost about 96 fJ a cycle against a 58 fJ saving. A longer channel conducts more, because the model has a reverse short-channel effect.
      - high
      - The receiver keeps clocked devices out of conducting paths in the low phase by stacking and by data-side cut-offs, and its design note gives the low-phase current of every state. idle_current is measured behind a real driver, at most 120 nA. A thick-oxide clocked variant is kept as a later study.
-     - idle_current and power rows, the receiver's design note (not built yet, pending)
+     - idle_current (worst 106 nA at tt and 107 nA at ss on the extracted cell), the power rows with receivers, and doc/receiver.md with the low-phase current of each state
 
 Cases from a second review
 --------------------------
@@ -74,8 +74,30 @@ We ran the shortest simulation behind each case with plain devices at tt, 1.2 V,
    * - The receiver benches set Q but not D. With CLK low, Q = 0 and D = 1, the only devices that can cut the discharge path are the clocked ones, so a receiver can leak far over idle_current in that state while the bench, with D = Q, passes. A false clock pulse with D = Q also leaves Q unchanged, so the noise bench cannot see an upset.
      - high
      - idle_current is measured in all four combinations of D and Q and the worst is judged. noise_margin is measured with D opposite to Q, for both values of Q. The power bench's receivers get toggling data.
-     - idle_current and noise_margin rows, the power bench (not built yet, pending)
+     - idle_current in all four D and Q states, noise_margin with D opposite to Q for both Q (benches/noise.sp), and the power bench's toggling data
    * - The noise bench injects at the end of the low phase, but the low level falls through the phase, so the end is where it is lowest. The bench also runs only at the rated load, while at max_capacitance the level may legally sit at the band top of 0.50 V.
      - high
      - The noise bench runs at the rated load and at max_capacitance, injects soon after the fall and late in the phase, checks Q before the next rising edge, and reports the smallest margin.
-     - noise_margin row (not built yet, pending)
+     - noise_margin at 65 fF and 200 fF, early and late in the low phase (smallest 0.60 V at ss, extracted)
+
+Listed misses
+-------------
+
+These cases fail or are not judged, and each one is written down here rather than hidden. None of them fails CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - State
+   * - The receiver_pmos_clock fault should also lower noise_margin.
+     - It does not. On the patched schematic the smallest margin is 0.40 V at tt and 0.28 V at ss, above the 0.1 V limit, so spec:noise_margin gets no fault entry. The fault is caught by idle_current alone.
+   * - A data glitch during the low phase arms the node that the next edge would discharge.
+     - benches/noise.sp prints the current of a ninth receiver whose D glitches 0.5 to 1.0 ns into each low phase (idle_glitch figures, not judged). On the extracted cell at ss a 0.5 ns glitch leaves RB half restored and the receiver draws up to 1.76 uA. idle_current as specified holds D steady through the low phase, so this history is outside the row.
+   * - idle_current at a 0.50 V clock low level, the band top.
+     - One clocked stack conducts about 525 nA at tt at that level, 4.4 times the limit. Behind bo_clkinv_rvs_4 at its max_capacitance of 200 fF the receivers draw 309 to 364 nA (printed by the noise bench, not judged). The row is judged at the rated load, as specified.
+   * - Data that changes during the high phase, as in a shift register.
+     - With CLK high and D opposite to Q, the restore PMOS of the node that fell fights the clocked hold until CLK falls: 20.9 uA at tt and 9.5 uA at ss on the extracted cell (tests/test_characterise_flop.py), about 50 fJ a data change at 200 MHz. The power bench changes D in the low phase only, so power_ratio and power_vs_kit leave this out. No specification row bounds it yet.
+   * - Clock to Q after extraction.
+     - 316 ps (rise) and 344 ps (fall) at tt in the Liberty, against 176 and 208 ps on the schematic netlist, and setup grows from about 230 to 558 ps. The clocked stacks are sized by leakage. No row bounds these.

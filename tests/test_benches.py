@@ -13,8 +13,12 @@ from bolift import cells, liberty
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 KIT = "ihp-sg13g2"
-NETLISTS = [ROOT / "build" / "schematic" / f"{name}.spice" for name in ("bo_clkinv_rvs_4", "bo_clkinv_fvs_4")]
+# The receivers are simulated from their extracted netlist, because their
+# figures are compared with the Liberty, which was characterised on it.
+NETLISTS = [ROOT / "build" / "schematic" / f"{name}.spice" for name in ("bo_clkinv_rvs_4", "bo_clkinv_fvs_4")] \
+    + [ROOT / "build" / "extracted" / "bo_dff_nclk.spice"]
 TYP_LIBERTY = ROOT / "lib" / "bolift_typ_1p20V_25C.lib"
+RECEIVERS = 16
 LIBERTIES = [TYP_LIBERTY, ROOT / "lib" / "bolift_slow_1p08V_125C.lib"]
 VDD = 1.2
 FOOT_WIDTH, FOOT_LENGTH = 0.74e-6, 0.13e-6
@@ -101,10 +105,19 @@ def run_ngspice(text, folder, name="run"):
     return read_figures(log, str(deck))
 
 
-def run_bench(deck, folder, **parameters):
-    """A bench deck at tt; the .param lines after its body win, as under signoff."""
+def run_bench(deck, folder, frequencies=None, **parameters):
+    """A bench deck at tt; the .param lines after its body win, as under signoff.
+
+    frequencies narrows the power bench's loop over clock frequencies.
+    """
+    text = body(BENCHES / deck)
+    if frequencies is not None:
+        loop = "foreach mhz 200 50"
+        if text.count(loop) != 1:
+            raise BenchError(f"{deck} has no single '{loop}' to narrow")
+        text = text.replace(loop, "foreach mhz " + " ".join(str(mhz) for mhz in frequencies))
     overrides = [f".param vdd={VDD}"] + [f".param {key}={value}" for key, value in parameters.items()]
-    return run_ngspice(body(BENCHES / deck) + "\n" + "\n".join(overrides), folder, deck.removesuffix(".sp"))
+    return run_ngspice(text + "\n" + "\n".join(overrides), folder, deck.removesuffix(".sp"))
 
 
 @pytest.fixture(scope="module")
@@ -119,7 +132,8 @@ def power(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def power_unloaded(tmp_path_factory):
-    return run_bench("power.sp", tmp_path_factory.mktemp("power_unloaded"), cload=0)
+    """The rows with their receivers but no wire, at 200 MHz only to keep the run short."""
+    return run_bench("power.sp", tmp_path_factory.mktemp("power_unloaded"), frequencies=(200,), cwire=0)
 
 
 @pytest.fixture(scope="module")
@@ -176,9 +190,26 @@ def parameter(deck, name):
 
 # deck parameters against the library
 
-@pytest.mark.parametrize("deck", ["swing.sp", "power.sp"])
-def test_bench_load_is_the_rated_load(deck):
-    assert parameter(deck, "cload") == pytest.approx(cells.find("bo_clkinv_rvs_4").rated_load_ff, abs=1e-6)
+def test_swing_bench_load_is_the_rated_load():
+    assert parameter("swing.sp", "cload") == pytest.approx(cells.find("bo_clkinv_rvs_4").rated_load_ff, abs=1e-6)
+
+
+def clock_pin_ff():
+    cell = liberty.read(TYP_LIBERTY, ["bo_dff_nclk"]).find("cell", "bo_dff_nclk")
+    if cell is None:
+        raise BenchError(f"{TYP_LIBERTY.name} has no bo_dff_nclk")
+    return cell.find("pin", "CLK").number("capacitance") * 1e3
+
+
+def row_ff():
+    return parameter("power.sp", "cwire") + RECEIVERS * clock_pin_ff()
+
+
+def test_power_bench_row_is_the_rated_load():
+    text = (BENCHES / "power.sp").read_text()
+    row = text[text.index(".subckt row"):text.index(".ends", text.index(".subckt row"))]
+    assert len(re.findall(r"^x\S+ .* bo_dff_nclk$", row, re.M)) == RECEIVERS
+    assert row_ff() == pytest.approx(cells.find("bo_clkinv_rvs_4").rated_load_ff, rel=0.02)
 
 
 @pytest.mark.parametrize("path", LIBERTIES, ids=lambda path: path.stem)
@@ -231,25 +262,40 @@ def test_low_level_droops_a_swing_per_decade(swing, foot):
 
 # power bench against hand calculations
 
-@pytest.mark.parametrize("mhz", [200, 50])
-def test_full_swing_energy_is_cv2(power, power_unloaded, mhz):
-    load = cells.find("bo_clkinv_fvs_4").rated_load_ff
-    added = figure(power, f"energy_fvs_{mhz}mhz_fj") - figure(power_unloaded, f"energy_fvs_{mhz}mhz_fj")
-    assert added == pytest.approx(load * VDD ** 2, rel=0.05, abs=0)
+def driver_fj(figures, cell, mhz):
+    return figure(figures, f"energy_{cell}_{mhz}mhz_fj") - figure(figures, f"receivers_{cell}_{mhz}mhz_fj")
 
 
-@pytest.mark.parametrize("mhz", [200, 50])
-def test_reduced_swing_energy_is_cv_times_swing(power, power_unloaded, swing, mhz):
-    load = cells.find("bo_clkinv_rvs_4").rated_load_ff
-    low = figure(swing, f"low_{mhz}mhz_v")
-    added = figure(power, f"energy_rvs_{mhz}mhz_fj") - figure(power_unloaded, f"energy_rvs_{mhz}mhz_fj")
-    assert added == pytest.approx(load * VDD * (VDD - low), rel=0.08, abs=0)
+def test_full_swing_energy_is_cv2(power, power_unloaded):
+    wire = parameter("power.sp", "cwire")
+    added = driver_fj(power, "fvs", 200) - driver_fj(power_unloaded, "fvs", 200)
+    assert added == pytest.approx(wire * VDD ** 2, rel=0.05, abs=0)
+
+
+def test_reduced_swing_energy_is_cv_times_swing(power, power_unloaded, swing):
+    wire = parameter("power.sp", "cwire")
+    low = figure(swing, "low_200mhz_v")
+    added = driver_fj(power, "rvs", 200) - driver_fj(power_unloaded, "rvs", 200)
+    assert added == pytest.approx(wire * VDD * (VDD - low), rel=0.08, abs=0)
+
+
+def test_receiver_supply_is_apart_from_the_driver(power, power_unloaded):
+    for cell in ("rvs", "fvs"):
+        assert figure(power, f"receivers_{cell}_200mhz_fj") == pytest.approx(
+            figure(power_unloaded, f"receivers_{cell}_200mhz_fj"), rel=0.03, abs=0)
 
 
 @pytest.mark.parametrize("mhz", [200, 50])
 def test_kit_inverter_draws_what_the_twin_draws(power, mhz):
     kit, twin = figure(power, f"energy_kit_{mhz}mhz_fj"), figure(power, f"energy_fvs_{mhz}mhz_fj")
     assert kit == pytest.approx(twin, rel=0.02, abs=0)
+
+
+@pytest.mark.parametrize("mhz", [200, 50])
+def test_receivers_draw_alike_behind_either_driver(power, mhz):
+    """The same data reaches every row, so only the receivers' low-phase current may differ."""
+    rvs, fvs = figure(power, f"receivers_rvs_{mhz}mhz_fj"), figure(power, f"receivers_fvs_{mhz}mhz_fj")
+    assert rvs == pytest.approx(fvs, rel=0.05, abs=0)
 
 
 def test_ratios_are_the_printed_energies(power):
@@ -273,10 +319,39 @@ def liberty_cycle_energy(cell, load, low):
 
 
 def test_energy_ratio_agrees_with_liberty(power, swing):
-    load = cells.find("bo_clkinv_rvs_4").rated_load_ff * 1e-15
-    expected = (liberty_cycle_energy("bo_clkinv_rvs_4", load, figure(swing, "low_200mhz_v"))
-                / liberty_cycle_energy("bo_clkinv_fvs_4", load, 0.0))
-    assert figure(power, "energy_ratio", 2)[0] == pytest.approx(expected, rel=0.1, abs=0)
+    load = row_ff() * 1e-15
+    rvs = liberty_cycle_energy("bo_clkinv_rvs_4", load, figure(swing, "low_200mhz_v")) \
+        + figure(power, "receivers_rvs_200mhz_fj") * 1e-15
+    fvs = liberty_cycle_energy("bo_clkinv_fvs_4", load, 0.0) + figure(power, "receivers_fvs_200mhz_fj") * 1e-15
+    assert figure(power, "energy_ratio", 2)[0] == pytest.approx(rvs / fvs, rel=0.1, abs=0)
+
+
+def liberty_receiver_energy():
+    """Energy of the bench's receivers over ten cycles from the typical Liberty, in fJ.
+
+    In ten cycles data_a turns five times and data_b once, each edge in a low phase, and each
+    receiver stores the new value at the next rising clock. Half of the edges rise and half fall.
+    """
+    cell = liberty.read(TYP_LIBERTY, ["bo_dff_nclk"]).find("cell", "bo_dff_nclk")
+    half = RECEIVERS // 2
+    edges = half * 5 + half * 1
+    capture = cell.find("pin", "Q").find("internal_power")
+    data = [group for group in cell.find("pin", "D").all("internal_power")]
+    if capture is None or len(data) != 2:
+        raise BenchError(f"{TYP_LIBERTY.name}: bo_dff_nclk lacks its Q or D internal_power")
+
+    def at(group, kind):
+        table = liberty.table(group.find(kind))
+        return table.at(table.index_1[0], table.index_2[0]) if table.index_2 else table.at(table.index_1[0])
+
+    per_capture = (at(capture, "rise_power") + at(capture, "fall_power")) / 2
+    per_data = sum(at(group, "rise_power") + at(group, "fall_power") for group in data) / 4
+    return edges * (per_capture + per_data) * 1e3 / 10
+
+
+def test_receiver_energy_agrees_with_liberty(power):
+    expected = liberty_receiver_energy()
+    assert figure(power, "receivers_fvs_200mhz_fj") == pytest.approx(expected, rel=0.3, abs=0)
 
 
 # the log reader

@@ -1,3 +1,6 @@
+import dataclasses
+import re
+
 import pytest
 
 from pathlib import Path
@@ -63,3 +66,87 @@ def test_plot_places_higher_levels_higher():
 def test_empty_plot_fails():
     with pytest.raises(datasheet.DatasheetError, match="no points"):
         datasheet.low_level_plot({}, "test")
+
+
+# flip-flop
+
+def flop_library(tmp_path=None, change=None):
+    if change is None:
+        return liberty.read(CASES / "flop_small.lib")
+    path = tmp_path / "flop.lib"
+    path.write_text(change((CASES / "flop_small.lib").read_text()))
+    return liberty.read(path)
+
+
+def test_flop_figures_come_from_the_stated_point():
+    found = datasheet.flop_figures(flop_library(), "dff_a", 0.011, slew_ns=0.1)
+    # half way along both indexes
+    assert found["rise_ps"] == pytest.approx(350)
+    assert found["setup_rise_ps"] == pytest.approx(250)
+    assert found["hold_rise_ps"] == pytest.approx(-100)
+    assert found["hold_fall_ps"] == pytest.approx(60)
+    # capture energy is the mean of a rising and a falling Q
+    assert found["capture_energy_fj"] == pytest.approx(15)
+    # the clock's two conditions: (0.002 + 0.002) and (0.004 + 0), a scalar table at any slew
+    assert found["clock_energy_fj"] == pytest.approx(4)
+    assert found["data_energy_fj"] == pytest.approx(12)
+    assert found["clock_ff"] == pytest.approx(2)
+    assert found["leakage_nw"] == pytest.approx(600)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("timing_type : hold_rising;", "timing_type : hold_falling;"), "one hold group"),
+    (lambda text: text.replace("pin (CLK)", "pin (CK)"), "has no pin CLK"),
+    (lambda text: text.replace('related_pin : "CLK";\n        rise_power', 'related_pin : "D";\n        rise_power'),
+     "one internal_power from CLK on Q"),
+    (lambda text: text.replace('values ("0.004");', 'values ("0.004, 0.005");'), "rise_power: .* not 1 by 1"),
+])
+def test_bad_flop_liberty_fails(tmp_path, change, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.flop_figures(flop_library(tmp_path, change), "dff_a", 0.011, slew_ns=0.1)
+
+
+def test_leakage_state_without_a_condition_fails(tmp_path):
+    library = flop_library(tmp_path, lambda text: text.replace('      when : "!CLK&!D&!Q";\n', ""))
+    with pytest.raises(datasheet.DatasheetError, match="leakage_power with no when"):
+        datasheet.leakage_states(library, "dff_a")
+
+
+def noise_csv(tmp_path, rows):
+    return datasheet.bench_figures(write(tmp_path, HEADER + "".join(f"{row},{where},{value},V,layout\n"
+                                                                     for row, where, value in rows)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_rows_show_the_smallest_margin_and_largest_current(tmp_path, order):
+    rows = []
+    for corner, _ in datasheet.CORNERS:
+        rows += [("noise_margin", corner, value) for value in (0.41, 0.22)[::order]]
+        rows += [("idle_current", corner, value) for value in (61.0, 104.5)[::order]]
+    lines = datasheet.noise_lines(noise_csv(tmp_path, rows))
+    assert lines[2] == "| noise margin, smallest (V) | 0.220 | 0.220 |"
+    assert lines[3] == "| low-phase supply current, largest (nA) | 104.5 | 104.5 |"
+
+
+def test_missing_noise_rows_are_said_to_be_not_run(tmp_path):
+    figures = noise_csv(tmp_path, [("noise_margin", corner, 0.3) for corner, _ in datasheet.CORNERS])
+    text = " ".join(datasheet.noise_lines(figures))
+    assert "(idle_current) are not in signoff's spec/values.csv" in text
+    assert "were not run" in text
+    assert not re.search(r"\d+\.\d+ \|", text)
+    assert "(noise_margin, idle_current)" in " ".join(datasheet.noise_lines({}))
+
+
+def test_noise_row_missing_at_one_corner_fails(tmp_path):
+    rows = [("noise_margin", "typ_1p20V_25C", 0.3), ("idle_current", "typ_1p20V_25C", 80.0),
+            ("idle_current", "slow_1p08V_125C", 90.0)]
+    with pytest.raises(datasheet.DatasheetError, match="noise_margin is missing at slow_1p08V_125C"):
+        datasheet.noise_lines(noise_csv(tmp_path, rows))
+
+
+def test_flop_without_kit_twin_or_rated_load_fails(monkeypatch):
+    monkeypatch.setattr(datasheet.cells, "CELLS", tuple(
+        dataclasses.replace(cell, kit_twin="", rated_load_ff=0.0) if cell.name == "bo_dff_nclk" else cell
+        for cell in datasheet.cells.CELLS))
+    with pytest.raises(datasheet.DatasheetError, match="needs a kit twin and a rated load"):
+        datasheet.flop_datasheet("bo_dff_nclk", {}, {}, {})

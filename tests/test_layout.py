@@ -10,12 +10,19 @@ import klayout.db as db
 import pytest
 
 from bolift import kit, template as tpl
-from bolift.layout import clkinv, rules
-from bolift.layout.draw import LayoutError
+from bolift.layout import clkinv, dff, rules
+from bolift.layout.draw import METAL2, VIA1, LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("bo_clkinv_rvs_4", "bo_clkinv_fvs_4")
-PORTS = ("A", "Y", "VDD", "VSS")
+PORTS = {
+    "bo_clkinv_rvs_4": ("A", "Y", "VDD", "VSS"),
+    "bo_clkinv_fvs_4": ("A", "Y", "VDD", "VSS"),
+    "bo_dff_nclk": ("D", "CLK", "Q", "VDD", "VSS"),
+}
+CELLS = tuple(PORTS)
+INVERTERS = ("bo_clkinv_rvs_4", "bo_clkinv_fvs_4")
+MASKS = {tpl.ACTIV, tpl.GATPOLY, tpl.CONT, tpl.NSD, tpl.METAL1, tpl.METAL1_PIN, tpl.METAL1_LABEL,
+         tpl.PSD, tpl.NWELL, tpl.BOUNDARY}
 
 
 def build(cell, out, klayout_path=None):
@@ -84,7 +91,7 @@ def test_rails_and_ties(built, cell):
 def test_every_port_labelled_on_metal(built, cell):
     layout = built[cell]
     texts = [shape.text for shape in layout.top_cell().shapes(layout.find_layer(*tpl.METAL1_LABEL)).each() if shape.is_text()]
-    assert sorted(text.string for text in texts) == sorted(PORTS)
+    assert sorted(text.string for text in texts) == sorted(PORTS[cell])
     metal, pins = region(layout, tpl.METAL1), region(layout, tpl.METAL1_PIN)
     for text in texts:
         spot = db.Region(db.Box(text.position(), text.position()).enlarged(1, 1))
@@ -96,30 +103,32 @@ def test_signal_pins_take_a_via_on_a_track(built, cell):
     layout = built[cell]
     metal = region(layout, tpl.METAL1)
     width = region(layout, tpl.BOUNDARY).bbox().width()
+    tracks = db.Region([db.Box(track, 0, track + 1, tpl.nm(tpl.ROW_HEIGHT))
+                        for track in range(tpl.nm(tpl.PIN_OFFSET), width, tpl.nm(tpl.PIN_PITCH))])
 
-    # Room for a Via1 (0.19 um) with 0.05 um of Metal1 on two sides and 0.01 um on the others
+    # Room for a Via1 (0.19 um) with 0.05 um of Metal1 on two sides and 0.01 um on the others,
+    # and for its Metal2 pad (0.20 by 0.29 um) at 0.21 um from the cell's own Metal2
+    blocked = region(layout, METAL2).sized(100 + 210, 145 + 210, 2)
+    signals = [port for port in PORTS[cell] if port not in ("VDD", "VSS")]
     for text in (shape.text for shape in layout.top_cell().shapes(layout.find_layer(*tpl.METAL1_LABEL)).each()):
-        if text.string in ("A", "Y"):
+        if text.string in signals:
             net = metal.interacting(db.Region(db.Box(text.position(), text.position()).enlarged(1, 1)))
-            centres = net.sized(-145, -105, 2)
-            tracks = [db.Box(track, 0, track + 1, tpl.nm(tpl.ROW_HEIGHT))
-                      for track in range(tpl.nm(tpl.PIN_OFFSET), width, tpl.nm(tpl.PIN_PITCH))]
-            assert not centres.interacting(db.Region(tracks)).is_empty(), text.string
+            centres = (net.sized(-145, -105, 2) & tracks) - blocked
+            assert not centres.is_empty(), text.string
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_metal1_only(built, cell):
+def test_layers(built, cell):
     layout = built[cell]
     used = {(layout.get_info(index).layer, layout.get_info(index).datatype) for index in layout.layer_indexes()
             if not layout.top_cell().shapes(index).is_empty()}
-    assert used <= {tpl.ACTIV, tpl.GATPOLY, tpl.CONT, tpl.NSD, tpl.METAL1, tpl.METAL1_PIN, tpl.METAL1_LABEL,
-                    tpl.PSD, tpl.NWELL, tpl.BOUNDARY}
+    allowed = MASKS | {VIA1, METAL2} if cell == "bo_dff_nclk" else MASKS
+    assert used <= allowed
 
 
 def test_gate_count(built):
-    rvs = region(built["bo_clkinv_rvs_4"], tpl.GATPOLY) & region(built["bo_clkinv_rvs_4"], tpl.ACTIV)
-    fvs = region(built["bo_clkinv_fvs_4"], tpl.GATPOLY) & region(built["bo_clkinv_fvs_4"], tpl.ACTIV)
-    assert (rvs.count(), fvs.count()) == (8 + 4, 4 + 4)
+    gates = {cell: (region(built[cell], tpl.GATPOLY) & region(built[cell], tpl.ACTIV)).count() for cell in CELLS}
+    assert gates == {"bo_clkinv_rvs_4": 8 + 4, "bo_clkinv_fvs_4": 4 + 4, "bo_dff_nclk": 17 + 11}
 
 
 # Bad requests
@@ -181,7 +190,7 @@ def test_odd_legs(monkeypatch):
         clkinv.plan("bo_clkinv_rvs_4")
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", INVERTERS)
 def test_margins_and_pin_track(cell):
     plan = clkinv.plan(cell)
     frame = clkinv.frame(plan)
@@ -196,3 +205,85 @@ def test_margins_and_pin_track(cell):
 def test_rules_match_kit():
     table = kit.read_drc_rules(kit.locate().drc_rules)
     assert {name: table[name] for name in rules.RULES} == rules.RULES
+
+
+# Flip-flop placement
+
+def test_dff_fits_its_sites():
+    placement = dff.place()
+    dff.check_width(placement, dff.SITES)
+    with pytest.raises(LayoutError, match=f"{dff.SITES - 1} sites"):
+        dff.check_width(placement, dff.SITES - 1)
+
+
+def test_dff_places_every_device_once():
+    placement = dff.place()
+    assert sorted(placement.devices) == sorted(dff.DEVICES)
+    nmos = [name for name, device in dff.DEVICES.items() if device.kind == "nmos"]
+    assert (len(nmos), len(dff.DEVICES) - len(nmos)) == (17, 11)
+
+
+def test_dff_pmos_gates_over_nmos_gates():
+    placement = dff.place()
+    for chain in dff.CHAINS:
+        if chain.align:
+            own, other = chain.align
+            assert placement.devices[own].gate == placement.devices[other].gate
+
+
+@pytest.mark.parametrize("width, expected", [(0.29, 0.57), (0.30, 0.51)])
+def test_dogbone_limit(width, expected):
+    assert dff.pitch(dff.Transistor("nmos", "A", "G", "B", width, 0.13)) == expected
+
+
+@pytest.mark.parametrize("widths", [(0.5, 0.3), (0.3, 0.5)])
+def test_chain_centre_takes_the_widest(widths):
+    assert dff.chain_centre("nmos", widths) == 0.73
+    assert dff.chain_centre("pmos", widths) == 3.05
+
+
+def replaced(name, items):
+    return tuple(dataclasses.replace(chain, items=items) if chain.name == name else chain for chain in dff.CHAINS)
+
+
+def test_device_between_wrong_nets():
+    chains = replaced("n_output", ("QN", "MNIQK", "VSS", "MSET", "QK", "MNIQF", "VSS", "MNOUT", "Q"))
+    with pytest.raises(LayoutError, match="MNIQK joins QK and VSS"):
+        dff.place(chains)
+
+
+@pytest.mark.parametrize("items, pair", [
+    (("RBN", "MNIRB", "VSS", "MHRB", "RBG", "MERB1", "RBE", "MERB2", "VSS"), "MHRB .0.3 um. and MERB1 .0.5 um."),
+    (("VSS", "MERB2", "RBE", "MERB1", "RBG", "MHRB", "VSS", "MNIRB", "RBN"), "MERB1 .0.5 um. and MHRB .0.3 um."),
+])
+def test_shared_column_of_unequal_heights(items, pair):
+    chains = replaced("n_reset", items)
+    for width in (0.29, 0.5):
+        dff.place(chains, dict(dff.DEVICES, MHRB=dataclasses.replace(dff.DEVICES["MHRB"], width=width)))
+    with pytest.raises(LayoutError, match=f"{pair} may not share a column"):
+        dff.place(chains, dict(dff.DEVICES, MHRB=dataclasses.replace(dff.DEVICES["MHRB"], width=0.3)))
+
+
+def test_unknown_and_missing_devices():
+    with pytest.raises(LayoutError, match="MNOPE"):
+        dff.place(replaced("n_output", ("QK", "MNOPE", "VSS", "MSET", "QN", "MNIQF", "VSS", "MNOUT", "Q")))
+    chains = tuple(chain for chain in dff.CHAINS if chain.name != "p_output")
+    with pytest.raises(LayoutError, match="MPIQF, MPIQK, MPOUT, MRST are not placed"):
+        dff.place(chains)
+
+
+@pytest.mark.parametrize("items", [("QK", "MNIQK"), ("QK",), ()])
+def test_garbled_chain(items):
+    with pytest.raises(LayoutError, match="must alternate nets and devices"):
+        dff.place(replaced("n_output", items))
+
+
+def test_mixed_chain():
+    chains = replaced("n_output", ("QK", "MPIQK", "VSS", "MSET", "QN", "MNIQF", "VSS", "MNOUT", "Q"))
+    with pytest.raises(LayoutError, match="mixes nmos and pmos"):
+        dff.place(chains)
+
+
+def test_unknown_flip_flop():
+    with pytest.raises(LayoutError, match="bo_nothing"):
+        dff.draw("bo_nothing")

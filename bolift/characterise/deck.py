@@ -5,11 +5,24 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import waveform
-from .settings import SettingsError
+from .settings import PUSH_OUT, SettingsError
 
 SUPPLIES = ("VDD", "VSS")
 OPTIONS = ".option klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1 abstol=1e-12"
 POINTS = 400
+
+# A flip-flop's operating point at the start of a run has two solutions, and
+# plain Newton steps fail on it before gmin stepping finds one. Going straight
+# to dynamic gmin stepping saves a third of the iterations. A fixed small count
+# of gmin steps saved more, but failed at the slow corner. The first clock
+# edge of every run stores a known value, so either solution will do.
+FLOP_OPTIONS = ".option noopiter klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1 abstol=1e-12"
+
+# Searches only need the time of one crossing against a 10% push-out, so
+# they run at signoff's reltol and a coarser largest step. Halving the step
+# moved a few table entries by one bisection step either way.
+SEARCH_OPTIONS = ".option noopiter klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-12"
+SEARCH_POINTS = 75
 
 
 class DeckError(Exception):
@@ -63,8 +76,7 @@ def header(title, netlist, cell, ports, corner, expected):
     ]
 
 
-def tran_line(stimulus, points=POINTS):
-    span = stimulus.stop
+def tran_line(span, points=POINTS):
     step = span / points
     return f"tran {step:.6g} {span:.6g} 0 {step:.6g}"
 
@@ -96,7 +108,7 @@ def arc_deck(cell, kind, netlist, corner, input_rises, slew_ns, loads_pf, steps_
         lines += [
             f"alter @vin[pwl] = {waveform.pwl_vector(stimulus)}",
             f"alter cload = {load * 1e-12:.6g}",
-            tran_line(stimulus),
+            tran_line(stimulus.stop),
             f"wrdata {name} " + " ".join(columns(kind)[1:]),
             "destroy all",
         ]
@@ -123,3 +135,305 @@ def leakage_deck(cell, kind, netlist, corner):
         ]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# flip-flops
+
+# D changes with CLK low one step before the measured edge. signoff also
+# tries D changing while CLK is still high, which gave the same delays to
+# 0.4 ps at both corners, so that history is left to a unit test.
+HISTORIES = ("low",)
+
+
+def flop_columns(kind):
+    data, clock, out = (name.lower() for name in (kind.data, kind.clock, kind.output))
+    return ("time", f"v({clock})", f"v({data})", f"v({out})", f"i(v{clock})", f"i(v{data})", "i(vvdd)")
+
+
+def flop_header(title, netlist, cell, kind, corner):
+    ports = subckt_ports(netlist, cell)
+    return header(title, netlist, cell, ports, corner, (kind.data, kind.clock, kind.output) + SUPPLIES)
+
+
+def pwl_text(points):
+    return "pwl(" + " ".join(f"{time:.10g} {volts:.10g}" for time, volts in points) + ")"
+
+
+def flop_arc_deck(cell, kind, netlist, corner, data_rises, slew_ns, loads_pf, steps_ns, prefix,
+                  histories=HISTORIES):
+    """CLK to Q for one captured value and clock slew, each load after each history."""
+    if not loads_pf or len(steps_ns) != len(loads_pf):
+        raise SettingsError(f"{prefix}: {len(steps_ns)} pre-edge times for {len(loads_pf)} loads")
+    data, clock, out = (name.lower() for name in (kind.data, kind.clock, kind.output))
+    title = (f"{cell} {kind.clock} to {kind.output} capturing {int(data_rises)}, "
+             f"slew {slew_ns:g} ns, {corner.name}")
+    lines = flop_header(title, netlist, cell, kind, corner)
+    first = waveform.capture(kind.clock_low, corner.vdd, data_rises, slew_ns, steps_ns[0])
+    lines += [
+        f"v{clock} {clock} 0 {pwl_text(first.clock)}",
+        f"v{data} {data} 0 {pwl_text(first.data)}",
+        f"cload {out} 0 1f",
+        FLOP_OPTIONS,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(flop_columns(kind)[1:]),
+    ]
+    records = []
+    for number, (load, step) in enumerate(zip(loads_pf, steps_ns)):
+        for history in histories:
+            sequence = waveform.capture(kind.clock_low, corner.vdd, data_rises, slew_ns, step, history)
+            name = f"{prefix}.{number}.{history}.txt"
+            records.append(FlopRecord(name, load, history, sequence))
+            lines += [
+                f"alter @v{clock}[pwl] = {waveform.points_vector(sequence.clock)}",
+                f"alter @v{data}[pwl] = {waveform.points_vector(sequence.data)}",
+                f"alter cload = {load * 1e-12:.6g}",
+                tran_line(sequence.stop),
+                f"wrdata {name} " + " ".join(flop_columns(kind)[1:]),
+                "destroy all",
+            ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), records
+
+
+@dataclass(frozen=True)
+class FlopRecord:
+    file: str
+    load_pf: float
+    history: str
+    sequence: object
+
+
+def _shifted_pwl(points):
+    words = []
+    for time, volts, moves in points:
+        words.append(f"{{{time:.10g}+shift}}" if moves else f"{time:.10g}")
+        words.append(f"{volts:.10g}")
+    return "pwl(" + " ".join(words) + ")"
+
+
+def _check_order(points, shift, what):
+    times = [time + (shift if moves else 0.0) for time, _, moves in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SettingsError(f"{what}: the ramps overlap at a shift of {shift * 1e9:.4g} ns")
+
+
+def search_deck(cell, kind, netlist, corner, timing_type, data_rises, data_slew_ns, clock_slew_ns,
+                load_pf, step_ns, steps, reach_ns, prefix):
+    """One setup or hold search: the far trial, then a bisection of the shift, each trial echoed."""
+    data, clock, out = (name.lower() for name in (kind.data, kind.clock, kind.output))
+    trial = waveform.constraint_trial(timing_type, kind.clock_low, corner.vdd, data_rises,
+                                      data_slew_ns, clock_slew_ns, step_ns)
+    failing, passing, far = (value * 1e-9 for value in
+                             waveform.search_range(data_slew_ns, clock_slew_ns, reach_ns, step_ns))
+    for shift in (failing, far):
+        _check_order(trial.clock, shift, f"{prefix} {kind.clock}")
+        _check_order(trial.data, shift, f"{prefix} {kind.data}")
+
+    half = corner.vdd / 2
+    sense = "rise" if trial.captured_high else "fall"
+    ends_right = f"end_level > {half:.6g}" if trial.captured_high else f"end_level < {half:.6g}"
+    # the reference crossing of CLK moves with the shift only in setup trials
+    clock_middle = f"{trial.clock_middle:.10g} + shift_now" if timing_type == "setup_rising" \
+        else f"{trial.clock_middle:.10g}"
+    title = (f"{cell} {timing_type} {kind.data} {'rise' if data_rises else 'fall'}, "
+             f"{kind.data} slew {data_slew_ns:g} ns, {kind.clock} slew {clock_slew_ns:g} ns, {corner.name}")
+    lines = flop_header(title, netlist, cell, kind, corner)
+    lines += [
+        f".param shift={far:.10g}",
+        f"v{clock} {clock} 0 {_shifted_pwl(trial.clock)}",
+        f"v{data} {data} 0 {_shifted_pwl(trial.data)}",
+        f"cload {out} 0 {load_pf * 1e-12:.6g}",
+        SEARCH_OPTIONS,
+        ".control",
+        f"save v({out})",
+        f"let low = {failing:.10g}",
+        f"let high = {passing:.10g}",
+        f"let shift_now = {far:.10g}",
+        "let far_delay = 0",
+        "let limit = 0",
+        "let passed = 0",
+        "let captured = 0",
+        "let delay = 0",
+        "let end_level = 0",
+        "let stop = 0",
+        "let most = 0",
+        "let number = -1",
+        f"while number < {steps}",
+        "  setplot const",
+        "  if number >= 0",
+        "    let shift_now = (low + high) / 2",
+        "  end",
+        "  alterparam shift = $&shift_now",
+        "  reset",
+        f"  let stop = {trial.stop:.10g}",
+        "  if shift_now > 0",
+        "    let stop = stop + shift_now",
+        "  end",
+        f"  let most = stop / {SEARCH_POINTS}",
+        "  tran $&most $&stop 0 $&most",
+        f"  let end_level = v({out})[length(v({out})) - 1]",
+        "  let delay = 0",
+        "  let captured = 0",
+        f"  if {ends_right}",
+        f"    meas tran last_cross when v({out})={half:.6g} {sense}=last",
+        f"    let delay = last_cross - ({clock_middle})",
+        "    let captured = 1",
+        "  end",
+        '  echo "search $&number $&shift_now $&end_level $&captured $&delay"',
+        "  if number < 0",
+        "    let far_delay = delay",
+        f"    let limit = far_delay + abs(far_delay) * {PUSH_OUT:g}",
+        "  else",
+        "    let passed = 0",
+        "    if captured > 0",
+        "      if delay <= limit",
+        "        let passed = 1",
+        "      end",
+        "    end",
+        "    if passed > 0",
+        "      let high = shift_now",
+        "    else",
+        "      let low = shift_now",
+        "    end",
+        "  end",
+        "  destroy all",
+        "  let number = number + 1",
+        "end",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), trial, (failing, passing, far)
+
+
+# every combination of CLK, D and the stored value, as (clock high, data high, stored high)
+STATES = tuple((clock, data, stored) for clock in (False, True) for data in (False, True)
+               for stored in (False, True))
+
+
+def state_decks(cell, kind, netlist, corner, prefix):
+    """A transient for each state that leaves its node voltages in a file; the deck and the file names."""
+    data, clock = kind.data.lower(), kind.clock.lower()
+    lines = flop_header(f"{cell} states, {corner.name}", netlist, cell, kind, corner)
+    first = waveform.hold_state(kind.clock_low, corner.vdd, False, False, False)
+    lines += [
+        f"v{clock} {clock} 0 {pwl_text(first.clock)}",
+        f"v{data} {data} 0 {pwl_text(first.data)}",
+        FLOP_OPTIONS,
+        ".control",
+    ]
+    files = []
+    for number, state in enumerate(STATES):
+        sequence = waveform.hold_state(kind.clock_low, corner.vdd, *state)
+        # wrnodev writes its file name in lower case
+        name = f"{prefix}.state{number}.nodes".lower()
+        files.append(name)
+        lines += [
+            f"alter @v{clock}[pwl] = {waveform.points_vector(sequence.clock)}",
+            f"alter @v{data}[pwl] = {waveform.points_vector(sequence.data)}",
+            tran_line(sequence.stop),
+            f"wrnodev {name}",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), files
+
+
+NODE_LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.I)
+
+
+def nodesets(text, instance, source):
+    """The '.ic v(node) = value' lines of wrnodev as .nodeset lines inside instance."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = NODE_LINE.match(line.strip())
+        if not found:
+            raise DeckError(f"{source}:{number}: cannot read '{line.strip()}'")
+        try:
+            volts = float(found.group(2))
+        except ValueError:
+            raise DeckError(f"{source}:{number}: not a number in '{line.strip()}'") from None
+        lines.append(f".nodeset v({instance}.{found.group(1)})={volts:.10g}")
+    if not lines:
+        raise DeckError(f"{source}: no node voltages")
+    return lines
+
+
+def leakage_flop_deck(cell, kind, netlist, corner, node_texts):
+    """Operating points of every state, one copy of the cell each, started from its nodes."""
+    data, clock, out = (name.lower() for name in (kind.data, kind.clock, kind.output))
+    ports = subckt_ports(netlist, cell)
+    # title, models, temperature and netlist; every state gets its own instance below
+    lines = header(f"{cell} leakage, {corner.name}", netlist, cell, ports, corner,
+                   (kind.data, kind.clock, kind.output) + SUPPLIES)[:4]
+    nodes = " ".join(port.lower() for port in ports)
+    report = [OPTIONS, ".control", "op"]
+    for number, (state, (source, text)) in enumerate(zip(STATES, node_texts)):
+        clock_high, data_high, _ = state
+        clock_volts = corner.vdd if clock_high else kind.clock_low
+        data_volts = corner.vdd if data_high else 0.0
+        lines += [
+            f".subckt state{number}",
+            f"xdut {nodes} {cell}",
+            f"vvdd vdd 0 {corner.vdd:g}",
+            "vvss vss 0 0",
+            f"v{clock} {clock} 0 {clock_volts:g}",
+            f"v{data} {data} 0 {data_volts:g}",
+            ".ends",
+            f"x{number} state{number}",
+        ]
+        lines += nodesets(text, f"x{number}", source)
+        supply = f"-{corner.vdd:g} * i(v.x{number}.vvdd)"
+        report += [
+            f"let supply = {supply}",
+            f"let power = supply - {clock_volts:g} * i(v.x{number}.v{clock}) - {data_volts:g} * i(v.x{number}.v{data})",
+            f"let level = v(x{number}.{out})",
+            f'echo "state {number} $&power $&supply $&level"',
+        ]
+    return "\n".join(lines + report + ["quit", ".endc", ".end", ""])
+
+
+def pin_deck(cell, kind, netlist, corner, slew_ns, step_ns, prefix):
+    """CLK toggling with D equal to the stored value, and D toggling with CLK low, both stored values."""
+    data, clock, out = (name.lower() for name in (kind.data, kind.clock, kind.output))
+    lines = flop_header(f"{cell} pins, slew {slew_ns:g} ns, {corner.name}", netlist, cell, kind, corner)
+    first, _ = waveform.toggle(kind.clock_low, corner.vdd, slew_ns, step_ns, False, "clock")
+    lines += [
+        f"v{clock} {clock} 0 {pwl_text(first.clock)}",
+        f"v{data} {data} 0 {pwl_text(first.data)}",
+        f"cload {out} 0 1f",
+        FLOP_OPTIONS,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(flop_columns(kind)[1:]),
+    ]
+    records = []
+    for pin in ("clock", "data"):
+        for stored_high in (False, True):
+            sequence, back = waveform.toggle(kind.clock_low, corner.vdd, slew_ns, step_ns, stored_high, pin)
+            name = f"{prefix}.{pin}.{int(stored_high)}.txt"
+            records.append(PinRecord(name, pin, stored_high, sequence, back))
+            lines += [
+                f"alter @v{clock}[pwl] = {waveform.points_vector(sequence.clock)}",
+                f"alter @v{data}[pwl] = {waveform.points_vector(sequence.data)}",
+                tran_line(sequence.stop),
+                f"wrdata {name} " + " ".join(flop_columns(kind)[1:]),
+                "destroy all",
+            ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), records
+
+
+@dataclass(frozen=True)
+class PinRecord:
+    file: str
+    pin: str
+    stored_high: bool
+    sequence: object
+    back: float   # s, the returning ramp begins

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from .settings import CLOCK_LOW_V
+
 
 class KindError(Exception):
     pass
@@ -14,6 +16,7 @@ class Kind:
     function: str
     sense: str
     reduced_swing: bool
+    sequential = False
 
     def output_rises(self, input_rises):
         if self.sense == "negative_unate":
@@ -21,12 +24,28 @@ class Kind:
         return input_rises
 
 
+@dataclass(frozen=True)
+class FlipFlop:
+    data: str
+    clock: str
+    output: str
+    clock_low: float   # V, the level that CLK is driven low to
+    sequential = True
+    reduced_swing = False
+
+    @property
+    def inputs(self):
+        return (self.data, self.clock)
+
+
 RVS_INVERTER = Kind("A", "Y", "!A", "negative_unate", reduced_swing=True)
 INVERTER = Kind("A", "Y", "!A", "negative_unate", reduced_swing=False)
+NMOS_CLOCKED_FLOP = FlipFlop("D", "CLK", "Q", clock_low=CLOCK_LOW_V)
 
 KINDS = {
     "bo_clkinv_rvs_4": RVS_INVERTER,
     "bo_clkinv_fvs_4": INVERTER,
+    "bo_dff_nclk": NMOS_CLOCKED_FLOP,
 }
 
 

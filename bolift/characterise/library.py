@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 
+from .deck import STATES
 from .settings import LOW_LEVEL_MARGIN_V, SETTLE_DELAYS, SETTLE_SLEWS, SLEW_LOWER_PCT, STEP_NS
 
 
@@ -135,3 +136,122 @@ def check_low_levels(levels, vdd, corner_name):
             f"(slew {highest.slew_ns:g} ns, load {highest.load_pf * 1000:g} fF), less than "
             f"{LOW_LEVEL_MARGIN_V:g} V under the lower slew threshold {lower:.3f} V")
     return highest
+
+
+# flip-flops
+
+CONSTRAINTS = (("setup_rising", True), ("setup_rising", False), ("hold_rising", True), ("hold_rising", False))
+
+
+@dataclass
+class FlopFigures:
+    cell: str
+    kind: object
+    area: float
+    max_capacitance: float
+    tables: dict         # cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power
+    constraints: dict    # {(timing type, D rises): Table of D slew by CLK slew}
+    capacitance: dict    # {(pin, rises): pF}
+    pin_energy: dict     # {(pin, stored high): (rise Table, fall Table)}, 1-D over slews, pJ
+    leakage: dict        # {(CLK, D, stored): pW}
+
+
+def constraint_table(results, key, data_slews, clock_slews, cell, corner_name):
+    rows = []
+    for data_slew in data_slews:
+        row = []
+        for clock_slew in clock_slews:
+            found = results.get(key + (data_slew, clock_slew))
+            if found is None:
+                raise FigureError(f"{cell} at {corner_name}: no {key[0]} search for D "
+                                  f"{'rise' if key[1] else 'fall'} at slews {data_slew:g}, {clock_slew:g} ns")
+            row.append(found.value * 1e9)
+        rows.append(tuple(row))
+    return Table(tuple(data_slews), tuple(clock_slews), tuple(rows))
+
+
+def assemble_flop(cell, kind, corner, arcs, searches, pins, leakage, area, max_capacitance, slews, loads,
+                  data_slews, clock_slews, capacitance_slew):
+    """Figures of a flip-flop at one corner.
+
+    arcs: FlopArcResult for each captured value and clock slew; searches: {(timing type,
+    D rises, D slew, CLK slew): SearchResult}; pins: PinResult for each slew; leakage:
+    {state: measure.Leakage}.
+    """
+    by_key = {(arc.job.data_rises, arc.job.slew_ns): arc for arc in arcs}
+    for data_rises in (True, False):
+        for slew in slews:
+            arc = by_key.get((data_rises, slew))
+            if arc is None:
+                raise FigureError(f"{cell} at {corner.name}: no result capturing {int(data_rises)} "
+                                  f"at slew {slew:g} ns")
+            if len(arc.edges) != len(loads):
+                raise FigureError(f"{cell} at {corner.name}: {len(arc.edges)} edges for {len(loads)} loads")
+    missing = [state for state in STATES if state not in leakage]
+    if missing:
+        raise FigureError(f"{cell} at {corner.name}: no leakage for the states {missing}")
+
+    tables = {}
+    for data_rises in (True, False):
+        sense = "rise" if data_rises else "fall"
+        supply = leakage[(True, data_rises, data_rises)].supply
+        delay, slew_rows, energy = [], [], []
+        for slew in slews:
+            arc = by_key[(data_rises, slew)]
+            delay.append(tuple(edge.delay * 1e9 for edge in arc.edges))
+            slew_rows.append(tuple(edge.slew * 1e9 for edge in arc.edges))
+            energy.append(tuple(edge_energy(edge, data_rises, load, corner.vdd, supply) * 1e12
+                                for edge, load in zip(arc.edges, loads)))
+        tables[f"cell_{sense}"] = Table(tuple(slews), tuple(loads), tuple(delay))
+        tables[f"{sense}_transition"] = Table(tuple(slews), tuple(loads), tuple(slew_rows))
+        tables[f"{sense}_power"] = Table(tuple(slews), tuple(loads), tuple(energy))
+
+    constraints = {key: constraint_table(searches, key, data_slews, clock_slews, cell, corner.name)
+                   for key in CONSTRAINTS}
+
+    by_slew = {result.job.slew_ns: result for result in pins}
+    for slew in slews:
+        if slew not in by_slew:
+            raise FigureError(f"{cell} at {corner.name}: no pin result at slew {slew:g} ns")
+    pin_energy, capacitance = {}, {}
+    for pin in ("clock", "data"):
+        for stored in (False, True):
+            rows = {}
+            for rises in (True, False):
+                values = []
+                for slew in slews:
+                    edge = pin_result(by_slew[slew], pin, stored, rises, cell, corner.name)
+                    state = pin_state(pin, stored, rises)
+                    values.append((edge.vdd_energy - leakage[state].supply * edge.window) * 1e12)
+                rows[rises] = Table(tuple(slews), (), tuple(values))
+            pin_energy[(pin, stored)] = (rows[True], rows[False])
+        for rises in (True, False):
+            charges = [pin_result(by_slew[capacitance_slew], pin, stored, rises, cell, corner.name)
+                       for stored in (False, True)]
+            capacitance[(pin, rises)] = sum(abs(edge.charge) / edge.swing for edge in charges) / 2 * 1e12
+
+    return FlopFigures(
+        cell=cell,
+        kind=kind,
+        area=area,
+        max_capacitance=max_capacitance,
+        tables=tables,
+        constraints=constraints,
+        capacitance=capacitance,
+        pin_energy=pin_energy,
+        leakage={state: leakage[state].power * 1e12 for state in STATES},
+    )
+
+
+def pin_result(result, pin, stored, rises, cell, corner_name):
+    edge = result.edges.get((pin, stored, rises))
+    if edge is None:
+        raise FigureError(f"{cell} at {corner_name}: no {pin} {'rise' if rises else 'fall'} storing {int(stored)}")
+    return edge
+
+
+def pin_state(pin, stored, rises):
+    """(CLK, D, stored) at the end of a pin's edge in the pin deck."""
+    if pin == "clock":
+        return (rises, stored, stored)
+    return (False, rises, stored)

@@ -31,8 +31,8 @@ class Edge:
     window: float         # s
 
 
-def read_trace(path, expected_columns):
-    """A wrdata file with a header line of vector names."""
+def read_columns(path, expected_columns):
+    """A wrdata file with a header line of vector names, as {name: values}."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -59,10 +59,15 @@ def read_trace(path, expected_columns):
             column.append(value)
     if len(columns[0]) < 10:
         raise MeasureError(f"{path}: only {len(columns[0])} time points")
-    time = columns[0]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
+    if any(later < earlier for earlier, later in zip(columns[0], columns[0][1:])):
         raise MeasureError(f"{path}: time goes backwards")
-    return Trace(*columns)
+    return dict(zip(names, columns))
+
+
+def read_trace(path, expected_columns):
+    """A wrdata file with a header line of vector names."""
+    columns = read_columns(path, expected_columns)
+    return Trace(*(columns[name] for name in expected_columns))
 
 
 def crossing(time, values, level, rising, after, what):
@@ -107,12 +112,16 @@ def integral(time, values, begin, end):
     return total
 
 
-def measure_edge(trace, vdd, input_rises, output_rises, start, source):
-    """Delay, slew, levels, VDD energy and input charge of the edge that begins at start."""
+def measure_edge(trace, vdd, input_rises, output_rises, start, source, input_low=0.0):
+    """Delay, slew, levels, VDD energy and input charge of the edge that begins at start.
+
+    The input's delay threshold is taken on its own swing, from input_low to VDD.
+    """
     time = trace.time
     if start <= time[0] or start >= time[-1]:
         raise MeasureError(f"{source}: the edge at {start * 1e9:.4g} ns lies outside the run")
     middle = DELAY_PCT / 100 * vdd
+    input_middle_level = input_low + DELAY_PCT / 100 * (vdd - input_low)
     lower, upper = SLEW_LOWER_PCT / 100 * vdd, SLEW_UPPER_PCT / 100 * vdd
 
     start_level = value_at(time, trace.output, start)
@@ -123,7 +132,7 @@ def measure_edge(trace, vdd, input_rises, output_rises, start, source):
         raise MeasureError(f"{source}: the output starts its fall at {start_level:.3f} V, "
                            f"below the upper slew threshold {upper:.3f} V")
 
-    input_middle = crossing(time, trace.input, middle, input_rises, start, f"{source}: input")
+    input_middle = crossing(time, trace.input, input_middle_level, input_rises, start, f"{source}: input")
     output_middle = crossing(time, trace.output, middle, output_rises, start, f"{source}: output")
     first, second = (lower, upper) if output_rises else (upper, lower)
     slew_begin = crossing(time, trace.output, first, output_rises, start, f"{source}: output")
@@ -172,4 +181,162 @@ def parse_leakage(log, source):
     missing = [state for state in ("low", "high") if state not in found]
     if missing:
         raise MeasureError(f"{source}: no leakage result with the input {' or '.join(missing)}")
+    return found
+
+
+# flip-flops
+
+def clock_trace(columns, clock, output):
+    """A Trace whose input is the clock pin, from read_columns of a flip-flop run."""
+    return Trace(columns["time"], columns[f"v({clock})"], columns[f"v({output})"],
+                 columns[f"i(v{clock})"], columns["i(vvdd)"])
+
+
+@dataclass(frozen=True)
+class SearchTrial:
+    number: int
+    shift: float       # s
+    end_level: float   # V
+    captured: bool
+    delay: float       # s, clock middle to the output's last crossing
+
+
+@dataclass(frozen=True)
+class SearchResult:
+    value: float       # s, the smallest shift that passes
+    far_delay: float   # s
+    trials: tuple
+
+
+def trial_passes(trial, limit):
+    return trial.captured and trial.delay <= limit
+
+
+def push_out_limit(far_delay, push_out):
+    return far_delay + abs(far_delay) * push_out
+
+
+def parse_search(log, source, steps, failing, passing, far_shift, vdd, captured_high, push_out):
+    """Check a search deck's trials and redo its bisection; the passing end is the result."""
+    trials = []
+    for number, line in enumerate(log.splitlines(), start=1):
+        stripped = line.strip()
+        if stripped.lower().startswith("error") or "failed" in stripped.lower():
+            raise MeasureError(f"{source}:{number}: {stripped}")
+        if not stripped.startswith("search"):
+            continue
+        fields = stripped.split()
+        if len(fields) != 6:
+            raise MeasureError(f"{source}:{number}: cannot read '{stripped}'")
+        try:
+            index = int(float(fields[1]))
+            shift, level, captured, delay = (float(field) for field in fields[2:])
+        except ValueError:
+            raise MeasureError(f"{source}:{number}: not a number in '{stripped}'") from None
+        if not all(math.isfinite(value) for value in (shift, level, captured, delay)):
+            raise MeasureError(f"{source}:{number}: value that is not finite in '{stripped}'")
+        if captured not in (0.0, 1.0):
+            raise MeasureError(f"{source}:{number}: capture flag {captured:g} is neither 0 nor 1")
+        trials.append(SearchTrial(index, shift, level, captured == 1.0, delay))
+
+    if [trial.number for trial in trials] != list(range(-1, steps)):
+        raise MeasureError(f"{source}: trials {[trial.number for trial in trials]}, "
+                           f"expected the far trial and {steps} steps")
+    for trial in trials:
+        if trial.captured != ((trial.end_level > vdd / 2) == captured_high):
+            raise MeasureError(f"{source}: trial {trial.number} ends at {trial.end_level:.3f} V "
+                               f"but says captured = {int(trial.captured)}")
+
+    far = trials[0]
+    if not same_time(far.shift, far_shift):
+        raise MeasureError(f"{source}: far trial at {far.shift:.6g} s, expected {far_shift:.6g} s")
+    if not far.captured:
+        raise MeasureError(f"{source}: the cell does not capture even with the far shift "
+                           f"of {far_shift * 1e9:.4g} ns")
+    limit = push_out_limit(far.delay, push_out)
+
+    low, high = failing, passing
+    outcomes = []
+    for trial in trials[1:]:
+        middle = (low + high) / 2
+        if not same_time(trial.shift, middle):
+            raise MeasureError(f"{source}: trial {trial.number} at {trial.shift:.6g} s, "
+                               f"the bisection asks for {middle:.6g} s")
+        passed = trial_passes(trial, limit)
+        outcomes.append(passed)
+        if passed:
+            high = middle
+        else:
+            low = middle
+    if all(outcomes):
+        raise MeasureError(f"{source}: every trial passed, so the boundary lies below "
+                           f"the search range from {failing * 1e9:.4g} ns")
+    if not any(outcomes):
+        raise MeasureError(f"{source}: no trial passed, so the boundary lies just under "
+                           f"the top of the search range at {passing * 1e9:.4g} ns or above it")
+    return SearchResult(high, far.delay, tuple(trials))
+
+
+def same_time(printed, expected):
+    """ngspice echoes six significant digits."""
+    return abs(printed - expected) <= 1e-5 * max(abs(expected), 1e-12) + 1e-16
+
+
+@dataclass(frozen=True)
+class PinEdge:
+    vdd_energy: float  # J from VDD over the window
+    charge: float      # C into the pin over the window
+    swing: float       # V that the pin moved
+    window: float      # s
+
+
+def pin_edge(columns, pin, vdd, low, begin, end, source):
+    """VDD's energy and the pin's charge while one input pin moves between low and VDD."""
+    time = columns["time"]
+    # the deck gives the stop time to six digits, so a window that ends at the stop is cut there
+    if abs(end - time[-1]) <= 1e-5 * end:
+        end = time[-1]
+    if not time[0] < begin < end <= time[-1]:
+        raise MeasureError(f"{source}: the window {begin * 1e9:.4g} to {end * 1e9:.4g} ns lies outside the run")
+    volts = columns[f"v({pin})"]
+    before, after = value_at(time, volts, begin), value_at(time, volts, end)
+    swing = vdd - low
+    if abs(abs(after - before) - swing) > 0.01 * swing:
+        raise MeasureError(f"{source}: {pin} moves from {before:.3f} to {after:.3f} V, not over its swing "
+                           f"of {swing:.3f} V")
+    return PinEdge(
+        vdd_energy=-vdd * integral(time, columns["i(vvdd)"], begin, end),
+        charge=-integral(time, columns[f"i(v{pin})"], begin, end),
+        swing=swing,
+        window=end - begin,
+    )
+
+
+def parse_states(log, source, states):
+    """{state: Leakage} from the flip-flop's leakage deck, states in the deck's order."""
+    found = {}
+    for number, line in enumerate(log.splitlines(), start=1):
+        stripped = line.strip()
+        if stripped.lower().startswith("error") or "failed" in stripped.lower():
+            raise MeasureError(f"{source}:{number}: {stripped}")
+        if not stripped.startswith("state"):
+            continue
+        fields = stripped.split()
+        if len(fields) != 5:
+            raise MeasureError(f"{source}:{number}: cannot read '{stripped}'")
+        try:
+            index = int(fields[1])
+            values = [float(field) for field in fields[2:]]
+        except ValueError:
+            raise MeasureError(f"{source}:{number}: not a number in '{stripped}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{source}:{number}: value that is not finite in '{stripped}'")
+        if not 0 <= index < len(states):
+            raise MeasureError(f"{source}:{number}: no state {index}")
+        if states[index] in found:
+            raise MeasureError(f"{source}:{number}: second result for state {index}")
+        found[states[index]] = Leakage(*values)
+    missing = [index for index, state in enumerate(states) if state not in found]
+    if missing:
+        raise MeasureError(f"{source}: no leakage result for states {missing}")
     return found

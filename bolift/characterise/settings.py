@@ -23,6 +23,16 @@ LOW_LEVEL_MARGIN_V = 0.1
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF = (0.002, 0.008, 0.02, 0.04, 0.065, 0.13, 0.26)
 
+# A flip-flop's Q drives data pins and a little wire, so its loads stop at
+# 100 fF. Setup and hold are found on the kit's 4 by 4 constraint grid.
+FLOP_LOADS_PF = (0.001, 0.004, 0.01, 0.02, 0.035, 0.06, 0.1)
+CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
+
+# The clock pin of bo_dff_nclk is driven from the top of the reduced-swing
+# band (vth + 0.05 V at both corners) to VDD, as signoff drives it. Its
+# thresholds are the library's percentages of that swing.
+CLOCK_LOW_V = 0.5
+
 # edge timing, in ns
 STEP_NS = 2.5
 PRE_EDGE_SLEW_NS = 0.05
@@ -34,15 +44,28 @@ SETTLE_DELAYS = 4
 SETTLE_SLEWS = 5
 STEP_ROUNDS = 4
 STEP_TOLERANCE_NS = 0.01
+STEP_TOLERANCE = 0.0025
 
 # The first round at the first slew holds every state this long, so that the
-# slowest arc settles at the heaviest load before its own edge.
+# slowest arc settles at the heaviest load before its own edge. A flip-flop's
+# Q settles well inside the floor, so its first round starts there.
 FIRST_GUESS_STEP_NS = 20.0
+FIRST_GUESS_FLOP_STEP_NS = STEP_NS
 
 # The pin capacitance is measured, and the specify delays of the Verilog
 # models are read from the typical Liberty, at this input slew (ns) and the
 # cell's rated load.
 REFERENCE_SLEW_NS = SLEWS_NS[3]
+
+# Setup and hold searches: a trial passes when Q takes the captured value no
+# later than PUSH_OUT past the clock-to-Q delay with D a step from the edge.
+# Each search runs that far trial, then SEARCH_STEPS bisection steps over a
+# range that reaches SEARCH_REACH_NS past the two ramps. The restore devices
+# of bo_dff_nclk are weak, so its delay still falls 5% between 0.6 ns and a
+# step of setup, and the far trial cannot be nearer than a step.
+PUSH_OUT = 0.1
+SEARCH_STEPS = 9
+SEARCH_REACH_NS = 1.2
 
 NGSPICE_TIMEOUT_S = 900
 

@@ -1,11 +1,12 @@
 """Layout generators, one per cell."""
 
-from . import clkinv
+from . import clkinv, dff
 from .draw import LayoutError
 
 GENERATORS = {
     "bo_clkinv_rvs_4": clkinv.draw,
     "bo_clkinv_fvs_4": clkinv.draw,
+    "bo_dff_nclk": dff.draw,
 }
 
 

@@ -5,13 +5,18 @@ import math
 import klayout.db as db
 
 from .. import template as tpl
+from . import rules
 
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 
+# Internal wiring above Metal1
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+
 # Only mask layers are kept from the PCells. Their pin shapes, device texts and
 # the Substrate and HeatTrans markers would otherwise mix with our own pins.
-MASKS = (tpl.ACTIV, tpl.GATPOLY, tpl.CONT, tpl.NSD, tpl.METAL1, tpl.PSD, tpl.NWELL)
+MASKS = (tpl.ACTIV, tpl.GATPOLY, tpl.CONT, tpl.NSD, tpl.METAL1, tpl.PSD, tpl.NWELL, VIA1, METAL2)
 LABEL_SIZE = 0.2
 
 
@@ -44,6 +49,30 @@ class Canvas:
             raise LayoutError(f"{self.name}: empty rectangle ({left}, {bottom}; {right}, {top}) on {layer}")
         box = db.Box(tpl.nm(left), tpl.nm(bottom), tpl.nm(right), tpl.nm(top))
         self.cell.shapes(self._layer(layer)).insert(box)
+
+    def centred(self, layer, x, y, width, height):
+        self.rect(layer, round(x - width / 2, 6), round(y - height / 2, 6), round(x + width / 2, 6), round(y + height / 2, 6))
+
+    def poly_contact(self, x, y, pad_width=None, pad_height=None, metal_along_x=True):
+        """Cont on a GatPoly pad, with Metal1 over it that has its end enclosure along x or along y."""
+        size = rules.CNT_A
+        self.centred(tpl.GATPOLY, x, y, pad_width or size + 2 * rules.CNT_D, pad_height or size + 2 * rules.CNT_D)
+        self.centred(tpl.CONT, x, y, size, size)
+        if metal_along_x:
+            self.centred(tpl.METAL1, x, y, size + 2 * rules.M1_C1, size)
+        else:
+            self.centred(tpl.METAL1, x, y, size, size + 2 * rules.M1_C1)
+
+    def via1(self, x, y, metal1_along_x=True):
+        """Via1 with its Metal1 end enclosure along x or along y; Metal2 always runs along y."""
+        size = rules.V1_A
+        self.centred(VIA1, x, y, size, size)
+        wide, narrow = size + 2 * rules.V1_C1, size + 2 * rules.V1_C
+        if metal1_along_x:
+            self.centred(tpl.METAL1, x, y, wide, narrow)
+        else:
+            self.centred(tpl.METAL1, x, y, narrow, wide)
+        self.centred(METAL2, x, y, size + 2 * rules.MN_C, size + 2 * rules.MN_C1)
 
     def pin(self, net, left, bottom, right, top, label=None):
         """Metal1 with its pin shape; label is the (x, y) of the net's text, if this piece carries it."""

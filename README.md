@@ -10,12 +10,15 @@ Every cell is drawn by our own generator with the kit's transistor PCells, and i
 |---|---|---|---|---|---|
 | bo_clkinv_rvs_4 | Y = !A, low level near one threshold | 3.78 um | 18.144 um2 (4.80 um wide) | sg13g2_inv_4, 10.89 um2 | characterised |
 | bo_clkinv_fvs_4 | Y = !A, full swing, reference for the RVS cell | 3.78 um | 14.515 um2 (3.84 um wide) | sg13g2_inv_4, 10.89 um2 | characterised |
+| bo_dff_nclk | Q = D on rising CLK, CLK reaches NMOS gates only | 3.78 um | 47.174 um2 (12.48 um wide) | sg13g2_dfrbp_1, 52.62 um2 | characterised |
 
-The areas are the figures bo_clkinv_rvs_4.area_um2 and bo_clkinv_fvs_4.area_um2 of `signoff run signoff/bolift.toml` on the layouts of this commit. The RVS cell is wider than the kit's inverter because its pull-down has four legs of MN1 over MN2, and both cells start their NMOS higher than the kit's cells so that the rail tie's pSD keeps its distance from the gates (doc/sizing_clkinv_4.md gives the device sizes).
+The areas are the figures CELL.area_um2 of `signoff run signoff/bolift.toml` on the layouts of this commit. The RVS cell is wider than the kit's inverter because its pull-down has four legs of MN1 over MN2, and both cells start their NMOS higher than the kit's cells so that the rail tie's pSD keeps its distance from the gates (doc/sizing_clkinv_4.md gives the device sizes).
 
-The remaining cells of releases 0.1 and 0.2 (bo_clkbuf_rvs_8, bo_dff_nclk, bo_tap_dh, bo_clkbuf_rvs_16, bo_clkbuf_fvs_8, bo_prvs_clkbuf_2b_8, bo_fill_dh, bo_decap_dh) are not built yet. Each of them stands in signoff/pending.
+The remaining cells of releases 0.1 and 0.2 (bo_clkbuf_rvs_8, bo_tap_dh, bo_clkbuf_rvs_16, bo_clkbuf_fvs_8, bo_prvs_clkbuf_2b_8, bo_fill_dh, bo_decap_dh) are not built yet. Each of them stands in signoff/pending.
 
-Each built cell has a datasheet in doc/cells/ with its timing and energy next to the kit's inverter, and the RVS cell's low level at its rated load of 65 fF and at its max_capacitance of 200 fF. At 200 MHz and 65 fF, bo_clkinv_rvs_4 ends its low phase at 0.40 V, and the clock net takes 0.74 (tt) and 0.70 (ss) of the energy of bo_clkinv_fvs_4 (the power_ratio figures of `signoff run signoff/bolift.toml`). Its fall is slow because the series foot has little overdrive near the 50% point (258 ps at tt against 91 ps for sg13g2_inv_4), and its rise is faster than the kit's because it starts from the low level.
+Each built cell has a datasheet in doc/cells/ with its timing and energy next to the kit's counterpart. At 200 MHz and its rated load of 65 fF, bo_clkinv_rvs_4 ends its low phase at 0.40 V. Its fall is slow because the series foot has little overdrive near the 50% point (258 ps at tt against 91 ps for sg13g2_inv_4), and its rise is faster than the kit's because it starts from the low level. Behind it, a row of 16 bo_dff_nclk clock pins and wire takes 0.91 (tt) and 0.89 (ss) of the energy that it takes behind bo_clkinv_fvs_4, receivers included (the power_ratio figures of `signoff run signoff/bolift.toml`).
+
+bo_dff_nclk is the receiver. Its clock drives four NMOS gates in two stacks and nothing else, so a reduced-swing clock leaves no PMOS half on. doc/receiver.md describes it, with its low-phase current in each state, its noise margin and its open risks. The study runs behind that note are `python3 benches/receiver/run.py`.
 
 ## Set-up
 

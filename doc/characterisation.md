@@ -4,6 +4,7 @@ The Liberty files in lib/ are written by our own characteriser, bolift/character
 
     signoff extract signoff/bolift.toml bo_clkinv_rvs_4
     signoff extract signoff/bolift.toml bo_clkinv_fvs_4
+    signoff extract signoff/bolift.toml bo_dff_nclk
     python3 -m bolift.characterise build/lib
 
 The run folders of the workers are build/characterise/workerN. Each worker runs one ngspice process at a time with one thread, and there is one worker for each CPU that the process may use (`--workers` overrides it).
@@ -17,6 +18,8 @@ The run folders of the workers are build/characterise/workerN. Each worker runs 
 | slew_derate_from_library | 0.5 |
 | input waveform | a straight ramp from rail to rail |
 
+The clock pin of bo_dff_nclk is driven from 0.50 V, the top of the low-level band, to VDD, as signoff's `levels` entry for the cell drives it. Its thresholds are the same percentages of that swing, so a clock-to-Q delay and a setup or hold time start at 0.85 V on CLK at the typical corner (0.79 V at the slow corner), and a clock slew of 100 ps is a ramp of 167 ps from 0.50 V to VDD. D, Q and the inverters' pins use the full swing.
+
 A reduced-swing output never gets near VSS, so the slew thresholds sit in the upper part of the swing. The characteriser fails if the highest low level that an RVS output starts a rise from, at any load up to its max_capacitance, lies less than 0.1 V under the lower slew threshold. With the derate of 0.5 a table slew is twice the 60% to 90% time, which puts it on the same 60%-span scale as the kit's 20% to 80% slews. A table slew of 100 ps therefore means an input ramp of 167 ps from rail to rail.
 
 ## Grid
@@ -29,6 +32,13 @@ Every delay, slew and energy table is 7 by 7.
 | load (pF) | 0.002, 0.008, 0.02, 0.04, 0.065, 0.13, 0.26 |
 
 The slews are the index of sg13g2_inv_4, on the same scale. The loads reach four times the rated load of the 4x cells (65 fF), which is a grid point.
+
+The Q pin of bo_dff_nclk drives data pins and short wires, so its tables use their own loads. Setup and hold use the 4 by 4 grid of the kit's CONSTRAINT_4x4 (sg13g2_dfrbp_1), with the D slew as index_1 and the CLK slew as index_2.
+
+| index | values |
+|---|---|
+| Q load (pF) | 0.001, 0.004, 0.01, 0.02, 0.035, 0.06, 0.1 |
+| D slew and CLK slew of setup and hold (ns) | 0.0186, 0.51636, 1.263, 2.5074 |
 
 ## State before an edge
 
@@ -45,6 +55,22 @@ For bo_clkinv_rvs_4 the pre-edge times come out as follows, with the level that 
 
 Note that the slow fall of the RVS cell stretches T at its rated load at the slow corner, so the rising arc there starts after a 3.35 ns low phase, not 2.5 ns. The full-swing twin settles at its high and low levels in any case, so T does not change its tables. tests/test_characterise.py holds our waveforms to a pre-edge deck that signoff wrote (tests/fixtures/signoff_arcs3_rvs_slow.sp).
 
+## Flip-flop arcs
+
+Every run of bo_dff_nclk first stores the opposite value. CLK rises at T and falls at 2T with 50 ps table slews, D turns to the new value at 3T, and the measured CLK rise starts half a ramp after 4T, as in signoff's decks. T is the pre-edge time of the first slew and the same load, found in rounds as for the inverters. It is 2.5 ns at light loads and grows to 8.9 ns at 100 fF (typical) and 13.8 ns (slow), because the Q slew is long there.
+
+signoff also tries D turning while CLK is still high after the first edge. That history gave the same delays as ours to 0.4 ps at both corners on the schematic netlist, so the characteriser runs only the first one, and tests/test_characterise_flop.py holds our waveforms to a deck that signoff wrote (tests/fixtures/signoff_arcs1_dff_typ.sp).
+
+## Setup and hold
+
+A setup trial stores the opposite value as above, turns D at 3T plus the longer of the two ramps, and places the measured CLK rise a shift after D, from the middle of one ramp to the middle of the other. A hold trial turns D to the value to be captured at 3T, places the CLK rise at 4T plus the longer ramp, and turns D back a shift after it. The run ends a step and the longer ramp after the later edge. These are the times of signoff's constraint decks.
+
+A trial passes when Q takes the captured value and crosses 50% no more than 10% later than in a far trial, where a whole step separates the two ramps, as in the delay arcs. The restore devices of bo_dff_nclk are weak, so the delay keeps falling well past the point where the cell first captures. At the fastest slews (typical corner) it is 16% over the far delay at a setup of 465 ps and still 5% over at 631 ps, which is why the far trial sits a step away.
+
+Each search is one ngspice process. It runs the far trial, then 9 bisection steps with alterparam and reset between a failing shift, where one ramp ends as the other begins, and a passing shift 1.2 ns past the ramps. Every trial echoes its shift, Q's final level, whether it captured and its delay. The characteriser reads those lines back, fails on a missing, extra or garbled line, redoes the bisection and checks that each shift is the one it asks for, and fails when no trial, or every trial, passed. The table holds the passing end, which lies at most the range over 512 above the boundary (1.2 ps at the fastest slews, 18 ps at the slowest). Q carries 1 fF in every search.
+
+signoff judges one grid point of each table: the cell must work at the value plus 5% and fail 30% short of it. tests/test_characterise_flop.py checks one setup and one hold point again with a plain transient of its own, 5 ps inside and 5 ps outside the table value.
+
 ## Other figures
 
 | figure | definition |
@@ -54,6 +80,10 @@ Note that the slow fall of the RVS cell stretches T at its rated load at the slo
 | leakage_power | DC power of all sources, the input's too, with A low and with A high |
 | area | width times height of the cell's LEF |
 | max_capacitance | bolift/characterise/max_capacitance.toml for reduced-swing outputs, the last load of the grid otherwise |
+| CLK and D capacitance of bo_dff_nclk | charge into the pin over an edge at 0.3294 ns, divided by the pin's swing (0.70 V for CLK at 1.2 V), the mean of both stored values |
+| Q internal_power of bo_dff_nclk | as rise_power and fall_power above, over the capturing CLK edge |
+| CLK and D internal_power of bo_dff_nclk | energy from VDD less leakage over a CLK rise or fall that leaves Q as it is, and over a D rise or fall with CLK low, for each stored value (the `when` of each group) |
+| leakage_power of bo_dff_nclk | DC power of all sources in each of the eight states of CLK, D and Q, with CLK low at 0.50 V; each state is set by a transient, and its node voltages become the .nodeset of the operating point |
 
 The energy comes from the same runs as the delays, so it too is taken after the pre-edge time.
 
@@ -61,6 +91,8 @@ The energy comes from the same runs as the delays, so it too is taken after the 
 
 The RVS cell's rise delay turns negative at slow input slews and light loads (down to −0.19 ns at 2.5 ns and 2 fF, typical corner). Y starts its rise from the low level, about 0.2 V under the 50% point, and it gets there while a slow input is still above 50%. The fall_power of both cells is negative at fast input slews, because a rising A pushes charge back into VDD through the gate of MP and the wiring between A and VDD. The rise_power carries the same charge the other way, so the sum of the two is the energy of a cycle.
 
+Setup and hold of bo_dff_nclk are long next to its clock-to-Q delay (558 ps against 316 ps at the fastest slews, typical corner), because its restore devices are weak. The state with CLK high and D opposite to Q draws 20.9 uA (typical) for as long as it lasts, because the restore device of the node that fell at the last edge fights the clocked hold. The leakage tables show it as that state's leakage_power.
+
 ## Run time
 
-A whole characterisation of both cells at both corners (8 ngspice processes at the first slew in each of two rounds, then 48 more and 4 for leakage) takes about 15 s on 8 cores and 25 s pinned to 2 cores with `taskset -c 0,1`, and about 50 s of CPU in either case.
+A whole characterisation of the three cells at both corners takes about 64 s on 8 cores and 224 s pinned to 2 cores with `taskset -c 0,1`, and 7 to 8 minutes of CPU in either case. It runs 258 ngspice processes: 108 for the delay arcs (24 of them in the extra rounds that settle the pre-edge times at the first slew), 128 setup and hold searches, 14 for the flip-flop's pin energies and 8 for leakage. The searches take about 60% of the CPU time and the flip-flop's delay arcs about 25%. The inverters alone take under a minute of CPU.

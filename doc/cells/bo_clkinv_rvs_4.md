@@ -57,13 +57,13 @@ The Liberty max_capacitance of Y is 200 fF, the heaviest load at which the low l
 
 ## Energy per cycle
 
-The power bench drives each cell from an identical full-swing inverter into the rated load and integrates VDD's charge over ten cycles after three cycles of settling. Until bo_dff_nclk exists the receivers are a capacitor.
+The power bench drives each cell from an identical full-swing inverter into a row of the rated load, 16 bo_dff_nclk clock pins and the rest as wire. Their data turns in the low phase, every other cycle for half of the receivers and every tenth cycle for the others, so some receivers hold D opposite to Q for part of a low phase. The bench integrates the charge from the inverter's and the receivers' VDD over ten cycles after three cycles of settling.
 
 | ratio | clock | tt, 1.2 V, 25 C | ss, 1.08 V, 125 C |
 |---|---|---|---|
-| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 200 MHz | 0.735 | 0.702 |
-| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 50 MHz | 0.788 | 0.767 |
-| bo_clkinv_rvs_4 over sg13g2_inv_4 | 200 MHz | 0.733 | 0.700 |
-| bo_clkinv_rvs_4 over sg13g2_inv_4 | 50 MHz | 0.786 | 0.765 |
+| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 200 MHz | 0.909 | 0.887 |
+| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 50 MHz | 0.935 | 0.904 |
+| bo_clkinv_rvs_4 over sg13g2_inv_4 | 200 MHz | 0.908 | 0.886 |
+| bo_clkinv_rvs_4 over sg13g2_inv_4 | 50 MHz | 0.934 | 0.903 |
 
 Source: the swing and power benches (benches/swing.sp, benches/power.sp) as run by `signoff run signoff/bolift.toml` on the extracted netlists, read from its spec/values.csv.

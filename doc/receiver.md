@@ -1,0 +1,154 @@
+# bo_dff_nclk, the reduced-swing receiver
+
+bo_dff_nclk is a positive-edge D flip-flop whose clock pin reaches NMOS gates only, so it can sit on a clock net driven by bo_clkinv_rvs_4 or bo_clkbuf_rvs_8, whose low level rests between about 0.35 and 0.50 V. It belongs to the single-clock family of Yuan and Svensson ("New Single-Clock CMOS Latches and Flipflops with Improved Speed and Power Savings"), but it has no clocked PMOS and no inverter on CLK. A PMOS gate on the reduced-swing clock would be partly on through the whole low phase.
+
+The schematic is cells/bo_dff_nclk/bo_dff_nclk.sch (28 devices, all sg13_lv, ng = 1). For comparison, sg13g2_dfrbp_1 has 34 devices.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| D | input | data, full swing |
+| CLK | input | clock, low level 0.35 to 0.50 V, high level VDD |
+| Q | output | static full-swing output |
+| VDD | supply | 1.2 V |
+| VSS | supply | ground |
+
+## Operation
+
+The cell has two active-low nodes, SB (set) and RB (reset). Each one can be pulled down at the rising edge through its own stack of two clocked NMOS devices and two data-side NMOS devices. The path of SB is MCSBF0 and MCSBF1 (gates on CLK), then MESB1 (gate D) and MESB2 (gate RB). The path of RB is its mirror image with DB and SB. Because D and DB are complementary, exactly one path is complete when CLK rises.
+
+While CLK is low, the data side prepares the two nodes. With D = 0 the restore PMOS MRSB pulls SB high, and with D = 1 MRRB (gate DB) pulls RB high. At the rising edge with D = 1, SB falls, SBN rises and MSET pulls QN low, so Q goes high. With D = 0, RB falls and MRST pulls QN high, so Q goes low. QN is kept by a small latch (IQK and IQF), and Q is a static inverter of QN.
+
+The node that fell stays low for the rest of the high phase. Its sense inverter output (SBN or RBN) turns on the hold device MHSB or MHRB, which ends on the same clocked stack, so the node is held with the full strength of the clock. A low SB also cuts the path of RB through MERB2, and a low RB cuts the path of SB through MESB2. If D changes during the high phase, the restore PMOS of the fallen node turns on but loses to the clocked hold, so Q does not move. After CLK falls the clocked stack conducts only a little, the restore PMOS wins, and the node recovers if the new data asks for it.
+
+We found no way in this family to restore a node on the falling edge without a contest, because a clocked NMOS that turns off cannot pull anything up. The weak restore PMOS against the strong clocked hold is the contest we chose. It only happens while D differs from Q during the high phase.
+
+## Devices
+
+| group | devices | gate | W/L (um) |
+|---|---|---|---|
+| data inverter | MPDI, MNDI | D | 0.3/0.13 P, 0.2/0.13 N |
+| clocked stacks | MCSBF0, MCSBF1 (SB), MCRBF0, MCRBF1 (RB) | CLK | 0.3/0.13 N |
+| evaluate | MESB1 (D), MESB2 (RB), MERB1 (DB), MERB2 (SB) | data side | 0.5/0.13 N |
+| hold | MHSB (SBN), MHRB (RBN) | own sense output | 0.15/0.13 N |
+| restore | MRSB (D), MRRB (DB) | data | 0.15/0.3 P |
+| keepers | MKSB (SBN), MKRB (RBN) | own sense output | 0.15/0.5 P |
+| sense inverters | MPISB, MNISB (SB), MPIRB, MNIRB (RB) | SB, RB | 0.4/0.13 P, 0.15/0.13 N |
+| set and reset | MSET (SBN), MRST (RB) | | 0.5/0.13 N, 0.5/0.13 P |
+| QN latch | MPIQK, MNIQK (QN), MPIQF, MNIQF (QK) | | 0.15/0.13, and 0.15/0.5 for the feedback |
+| output | MPOUT, MNOUT | QN | 0.6/0.13 P, 0.4/0.13 N |
+
+The clocked devices are the four NMOS of the two stacks. The schematic test (tests/test_schematic.py) fails if CLK reaches any other terminal.
+
+### Width of the clocked stacks
+
+The kit's model gives narrow devices a higher leakage per micron, so a 0.15 um stack leaks about as much as a 0.3 um one while carrying less current when CLK is high. We kept 0.3 um. The table is from the study run (below), two devices in series with the drain at VDD.
+
+| W (um) | tt, gates 0.40 V | tt, gates 0.50 V | tt, on (uA) | ss, gates 0.40 V | ss, gates 0.50 V | ss, on (uA) |
+|---|---|---|---|---|---|---|
+| 0.15 | 60.0 nA | 551 nA | 48.1 | 54.3 nA | 381 nA | 25.2 |
+| 0.20 | 47.0 nA | 432 nA | 46.9 | 49.2 nA | 340 nA | 24.1 |
+| 0.30 | 58.4 nA | 541 nA | 61.0 | 70.4 nA | 480 nA | 31.9 |
+
+A single 0.3 um device leaks 257 nA at tt and 277 nA at ss with its gate at 0.40 V, which is why every clocked path has two in series. Even four 0.15 um devices in series leak 234 nA at tt with the gates at 0.50 V, so no thin-oxide stack meets the idle_current limit at the top of the band.
+
+## Held nodes
+
+| node | held high by | held low by | threat while CLK is low |
+|---|---|---|---|
+| SB, RB | keeper MKSB, MKRB, and the restore PMOS when the data asks | the clocked stack through MHSB, MHRB (there is no unclocked pull-down) | the node's own clocked stack, 58 nA at 0.40 V and 541 nA at 0.50 V (tt, drain at VDD) |
+| QN | IQF pull-up with IQK | IQF pull-down | no clocked device touches QN |
+| DB, SBN, RBN, QK, Q | static gates | static gates | none |
+
+In the study run a receiver stored 0 or 1, saw D turned over, and then had CLK parked for 2 us at 0.50 V or at VDD. Q held in all eight cases (both values, both levels, tt and ss).
+
+## Low-phase current
+
+With D equal to Q the discharge path is cut by data and the cell draws a few nA. With D opposite to Q the node that did not fall is high and the rest of its path is on, so one clocked stack carries the whole supply. No state completes both paths. The table is from the noise bench (benches/noise.sp) on the schematic netlists, run by `signoff sim` with `--schematic`. The receiver sits at the far end of half a spine row behind a real bo_clkinv_rvs_4, and the current is its mean supply current over the last 10% of a 2.5 ns low phase.
+
+| corner | clock low level | D0 Q0 | D1 Q0 | D1 Q1 | D0 Q1 |
+|---|---|---|---|---|---|
+| tt, 65 fF (rated) | 0.402 V | 2.2 nA | 91.2 nA | 3.1 nA | 92.3 nA |
+| ss, 65 fF (rated) | 0.395 V | 3.3 nA | 105.6 nA | 4.0 nA | 107.0 nA |
+| tt, 200 fF (max_capacitance) | 0.464 V | 4.9 nA | 309 nA | 5.3 nA | 314 nA |
+| ss, 200 fF (max_capacitance) | 0.471 V | 6.8 nA | 356 nA | 7.1 nA | 364 nA |
+
+The idle_current row judges the rated load, where the worst state is 92.3 nA at tt and 107.0 nA at ss against a limit of 120 nA. The heavier load is reported only.
+
+Behind a real driver the bench reads about 1.5 times the DC current of one stack at 0.40 V (58.4 nA at tt and 70.4 nA at ss in the study run), because the higher clock early in the phase still shows at its end. With an ideal clock that sits at its low level from the start of the phase, the study run reads 74 to 76 nA after 2.5 ns and 61 nA after 20 ns at tt.
+
+| corner | CLK low | low phase | D0 Q0 | D1 Q0 | D1 Q1 | D0 Q1 |
+|---|---|---|---|---|---|---|
+| tt | 0.40 V | 2.5 ns | -17.5 nA | 74.1 nA | -7.9 nA | 75.6 nA |
+| tt | 0.40 V | 20 ns | 0.2 nA | 61.0 nA | 0.2 nA | 61.0 nA |
+| tt | 0.50 V | 20 ns | 0.2 nA | 525 nA | 0.2 nA | 525 nA |
+| ss | 0.40 V | 2.5 ns | -16.6 nA | 85.4 nA | -7.7 nA | 94.5 nA |
+| ss | 0.40 V | 20 ns | 0.9 nA | 74.2 nA | 0.8 nA | 73.8 nA |
+| ss | 0.50 V | 20 ns | 1.1 nA | 463 nA | 0.9 nA | 463 nA |
+
+A negative value is charge flowing back into VDD while the nodes settle after the falling edge.
+
+### Data glitches
+
+If D changes and changes back during the same low phase, the restore PMOS of the node that fell pulls it up, and that node's path is then complete. The state with D equal to Q then leaks through one stack too. We drive one more receiver in the noise bench with the idle data plus a glitch from 0.5 to 1.0 ns into every low phase. Its current is reported as idle_glitch_*_na and is not judged, because the specification names the four states and not their history.
+
+| corner | D0 Q0 | D1 Q0 | D1 Q1 | D0 Q1 |
+|---|---|---|---|---|
+| tt, schematic | 112.7 nA | 113.4 nA | 114.5 nA | 114.4 nA |
+| ss, schematic | 125.7 nA | 129.3 nA | 130.0 nA | 129.4 nA |
+
+At ss a glitch therefore takes the receiver over 120 nA in every state. With an ideal clock at 0.40 V the study run gives 104 to 105 nA at tt and 125 to 130 nA at ss for the same glitch.
+
+## Timing
+
+The figures are from the study run with an ideal clock (60 ps ramps) and Q into 5 fF. Clock to Q runs from CLK at VDD/2 to Q at VDD/2. Setup and hold are referred to CLK at VDD/2 and D at VDD/2, found in nine bisection steps (about 3 ps), with Q checked 1.5 ns after the edge.
+
+| item | tt, CLK low 0.40 V | tt, 0.50 V | ss, 0.40 V | ss, 0.50 V |
+|---|---|---|---|---|
+| clock to Q rise, 2.5 ns low phase | 231 ps | 234 ps | 351 ps | 355 ps |
+| clock to Q fall, 2.5 ns low phase | 257 ps | 257 ps | 398 ps | 399 ps |
+| setup, D rising | 139 ps | 138 ps | 257 ps | 260 ps |
+| setup, D falling | 93 ps | 92 ps | 172 ps | 175 ps |
+| hold after capturing 1 | 114 ps | 115 ps | 171 ps | 171 ps |
+| hold after capturing 0 | 94 ps | 95 ps | 146 ps | 146 ps |
+| CLK pin capacitance | 1.54 to 1.82 fF | 1.57 to 1.91 fF | 1.46 to 1.65 fF | 1.50 to 1.76 fF |
+
+The pin capacitance is the CLK charge over the rising ramp and 0.24 ns after it, over the swing, and it depends on the stored state. The noise bench counts each receiver's pin as 1.8 fF. The longest hold (171 ps at ss) is well under the shortest clock to Q (351 ps at ss), so two of these cells in a row are safe. The characterised Liberty tables, not these figures, are what timing analysis uses.
+
+## Noise margin
+
+The noise bench couples an aggressor step through 20% of the clock net's capacitance onto the far end of the row, 0.6 ns after the clock source falls (early) and 0.5 ns before it rises (late), with D opposite to Q for both values of Q. It raises the step in seven bisection steps inside one ngspice run and reads Q where the clock source starts to rise. The figure is the largest clock peak above the level just before the step at which Q held. The search stops at a kick of 0.75 VDD, so a case that holds there reports the peak of that kick and the true margin is larger.
+
+| case | tt, 65 fF | ss, 65 fF | tt, 200 fF | ss, 200 fF |
+|---|---|---|---|---|
+| Q = 0, early | 0.666 V (top) | 0.646 V (top) | 0.421 V | 0.753 V (top) |
+| Q = 1, early | 0.673 V (top) | 0.651 V (top) | 0.448 V | 0.651 V |
+| Q = 0, late | 0.699 V (top) | 0.676 V (top) | 0.596 V | 0.536 V |
+| Q = 1, late | 0.701 V (top) | 0.680 V (top) | 0.656 V | 0.604 V |
+
+These are the schematic netlists under `signoff sim --schematic`. The smallest margin is 0.421 V at tt and 0.536 V at ss, against a limit of 0.1 V. A coupled bump turns the driver's MN2 hard on, so the driver pulls it down again quickly. This is why the margins are far larger than the gap between the low level and the NMOS threshold, and a synthetic pulse held on the clock would not show it.
+
+## After extraction
+
+The same bench on the extracted netlists of the current layouts (`signoff sim` without `--schematic`) gives a worst idle current of 106.2 nA at tt and 105.0 nA at ss, and every noise case holds at the top of the search (0.628 V at tt and 0.602 V at ss are the smallest peaks). The glitched receiver at ss is much worse than on the schematic. A 0.5 ns glitch only half restores the node that fell (RB sits near 0.53 V for the rest of the phase), so its sense inverter conducts, and the bench reports 1764 nA in D0 Q0 and 531 nA in D1 Q1. These figures follow the layout and must be run again whenever it changes.
+
+## Running the studies
+
+The study decks are benches/receiver/receiver_tt.cir and benches/receiver/receiver_ss.cir, which share benches/receiver/receiver.inc and take the cell from build/schematic/bo_dff_nclk.spice. From the repository root, with PDK_ROOT set,
+
+    python3 benches/receiver/run.py
+
+runs both corners at once (one ngspice thread each, about a minute and a half of CPU per corner) and writes every table to build/receiver/results.md. The noise bench runs with the rest of the specification in signoff, and on its own with `signoff sim CONFIG noise` (add `--schematic` for the schematic netlists).
+
+## Open risks
+
+| risk | status |
+|---|---|
+| idle current at a 0.50 V low level | One stack leaks 525 nA at tt and 463 nA at ss with an ideal clock at 0.50 V (study run, 20 ns phase), about 4.4 times the 120 nA limit. Behind a real driver at max_capacitance (0.46 to 0.47 V) it is 309 to 364 nA. The row holds only at the rated load. A thick-oxide clocked variant, or a driver whose level ends the phase near 0.40 V, would help |
+| data glitch during the low phase | 126 to 130 nA at ss on the schematic and up to 1764 nA at ss after extraction, where a short glitch leaves a node half restored (noise bench, reported only). A stronger restore PMOS would finish the restore but would lose the high-phase contest less clearly, and this is not studied yet |
+| margin at the rated load | every case holds at the top of the search, so the noise bench gives a lower bound there |
+| clock to Q | 231 to 257 ps at tt on the schematic into 5 fF, and 316 ps (rise) and 344 ps (fall) at the fastest clock slew into 1 fF in the typical Liberty of the extracted cell. The clocked stack is sized by leakage, and its on current (61 uA at tt) sets the fall of SB |
+| contest in the high phase | when D turns opposite to Q during the high phase, the restore PMOS fights the clocked hold until CLK falls. The characteriser's hand check (tests/test_characterise_flop.py) measures 20.9 uA at tt and 9.5 uA at ss on the extracted cell, about 50 fJ for each such data change at 200 MHz, close to a whole spine row's clock saving. The power bench changes D only in the low phase, where no contest happens, so its ratios leave this out. It is the same behind an RVS and a full-swing driver, but it makes the receiver a poor choice where data changes soon after the rising edge, as in a shift register |
+| noise bench load | the row carries eight real receivers and the rest of the load as wire, not all sixteen of half a spine row, to keep the bench near a minute of CPU per corner |
+| variation | no Monte Carlo, and no corner other than tt and ss at 125 C |
