@@ -94,6 +94,16 @@ def flop_template_lines(slews, flop_loads, constraint_slews):
     return lines
 
 
+
+def named_tables(figures, names, template, what):
+    lines = []
+    for name in names:
+        table = figures.tables.get(name)
+        if table is None:
+            raise LibertyWriteError(f"{what}: no {name} table")
+        lines += table_text(name, template, table, f"{what} {name}", 8)
+    return lines
+
 def header_lines(name, corner, slews, loads):
     vdd, temp = number(corner.vdd, "vdd"), number(corner.temp, "temperature")
     lines = [
@@ -196,21 +206,13 @@ def cell_lines(figures, slews):
         f"        timing_sense : {kind.sense};",
         "        timing_type : combinational;",
     ]
-    for name in TIMING_TABLES:
-        table = figures.tables.get(name)
-        if table is None:
-            raise LibertyWriteError(f"{what}: no {name} table")
-        lines += table_text(name, DELAY_TEMPLATE, table, f"{what} {name}", 8)
+    lines += named_tables(figures, TIMING_TABLES, DELAY_TEMPLATE, what)
     lines += [
         "      }",
         "      internal_power () {",
         f'        related_pin : "{kind.input}";',
     ]
-    for name in POWER_TABLES:
-        table = figures.tables.get(name)
-        if table is None:
-            raise LibertyWriteError(f"{what}: no {name} table")
-        lines += table_text(name, POWER_TEMPLATE, table, f"{what} {name}", 8)
+    lines += named_tables(figures, POWER_TABLES, POWER_TEMPLATE, what)
     lines += ["      }", "    }", "  }"]
     return lines
 
@@ -337,20 +339,12 @@ def flop_lines(figures, slews):
         "        timing_sense : non_unate;",
         "        timing_type : rising_edge;",
     ]
-    for name in TIMING_TABLES:
-        table = figures.tables.get(name)
-        if table is None:
-            raise LibertyWriteError(f"{what}: no {name} table")
-        lines += table_text(name, FLOP_DELAY_TEMPLATE, table, f"{what} {name}", 8)
+    lines += named_tables(figures, TIMING_TABLES, FLOP_DELAY_TEMPLATE, what)
     lines += [
         "      }",
         "      internal_power () {",
         f'        related_pin : "{kind.clock}";',
     ]
-    for name in POWER_TABLES:
-        table = figures.tables.get(name)
-        if table is None:
-            raise LibertyWriteError(f"{what}: no {name} table")
-        lines += table_text(name, FLOP_POWER_TEMPLATE, table, f"{what} {name}", 8)
+    lines += named_tables(figures, POWER_TABLES, FLOP_POWER_TEMPLATE, what)
     lines += ["      }", "    }", "  }"]
     return lines
