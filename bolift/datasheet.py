@@ -241,11 +241,6 @@ def flop_datasheet(name, ours, kits, figures):
               "takes the new value no more than 10% later than with D far from the edge. The capture energy is "
               "the mean of the internal energies of a rising and a falling Q. The clock energy is a rise and a "
               "fall of CLK that leaves Q as it is, and the data energy a rise and a fall of D with CLK low.", ""]
-    header, rule = "| figure |", "|---|"
-    for corner, label in CORNERS:
-        header += f" {name} ({label}) | {cell.kit_twin} ({label}) |"
-        rule += "---|---|"
-    lines += [header, rule]
     rows = (("clock to Q rise (ps)", "rise_ps", 1), ("clock to Q fall (ps)", "fall_ps", 1),
             ("Q rise slew (ps)", "rise_slew_ps", 1), ("Q fall slew (ps)", "fall_slew_ps", 1),
             ("setup, D rising (ps)", "setup_rise_ps", 1), ("setup, D falling (ps)", "setup_fall_ps", 1),
@@ -256,12 +251,7 @@ def flop_datasheet(name, ours, kits, figures):
             ("area (um2)", "area_um2", 2))
     values = {corner: (flop_figures(ours[corner], name, load_pf), flop_figures(kits[corner], cell.kit_twin, load_pf))
               for corner, _ in CORNERS}
-    for label, key, digits in rows:
-        line = f"| {label} |"
-        for corner, _ in CORNERS:
-            mine, kit = values[corner]
-            line += f" {_number(mine[key], digits)} | {_number(kit[key], digits)} |"
-        lines.append(line)
+    lines += comparison_table(name, cell.kit_twin, rows, values)
     lines += ["", f"Note that {cell.kit_twin} also has an asynchronous reset and a Q_N output, and that its "
               "slews are 20% to 80% times, where ours are 60% to 90% times derated by 0.5.", ""]
 
@@ -292,6 +282,22 @@ def flop_datasheet(name, ours, kits, figures):
 
 def _number(value, digits=1):
     return f"{value:.{digits}f}"
+
+
+def comparison_table(name, twin, rows, values):
+    """Our figures next to the kit twin's, a column pair for each corner."""
+    header, rule = "| figure |", "|---|"
+    for corner, label in CORNERS:
+        header += f" {name} ({label}) | {twin} ({label}) |"
+        rule += "---|---|"
+    lines = [header, rule]
+    for label, key, digits in rows:
+        line = f"| {label} |"
+        for corner, _ in CORNERS:
+            mine, kit = values[corner]
+            line += f" {_number(mine[key], digits)} | {_number(kit[key], digits)} |"
+        lines.append(line)
+    return lines
 
 
 def low_level_plot(points, title):
@@ -356,12 +362,6 @@ def datasheet(name, ours, kits, figures, plot_name=None):
               "Liberty's rise and fall internal energies, which leaves out the load's own share. The two libraries "
               "split a cycle's energy between the edges differently (ours books the supply's charge on the edge that "
               "draws it), so only the sum is compared.", ""]
-    header = "| figure |"
-    rule = "|---|"
-    for corner, label in CORNERS:
-        header += f" {name} ({label}) | {cell.kit_twin} ({label}) |"
-        rule += "---|---|"
-    lines += [header, rule]
     rows = (("rise delay (ps)", "rise_ps", 1), ("fall delay (ps)", "fall_ps", 1),
             ("rise slew (ps)", "rise_slew_ps", 1), ("fall slew (ps)", "fall_slew_ps", 1),
             ("internal energy per cycle (fJ)", "cycle_energy_fj", 2),
@@ -369,12 +369,7 @@ def datasheet(name, ours, kits, figures, plot_name=None):
             ("area (um2)", "area_um2", 2))
     values = {corner: (arc_figures(ours[corner], name, load_pf), arc_figures(kits[corner], cell.kit_twin, load_pf))
               for corner, _ in CORNERS}
-    for label, key, digits in rows:
-        line = f"| {label} |"
-        for corner, _ in CORNERS:
-            mine, kit = values[corner]
-            line += f" {_number(mine[key], digits)} | {_number(kit[key], digits)} |"
-        lines.append(line)
+    lines += comparison_table(name, cell.kit_twin, rows, values)
     lines += ["", "Source: lib/bolift_typ_1p20V_25C.lib and lib/bolift_slow_1p08V_125C.lib, written by "
               "`python3 -m bolift.characterise` on the netlists of `signoff extract`, and the kit's "
               "sg13g2_stdcell Liberty of the same corners.", ""]

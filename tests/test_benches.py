@@ -74,12 +74,13 @@ def body(deck):
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
-def run_ngspice(text, folder, name="run"):
-    """Run a deck text at tt, 25 C, 1.2 V with the schematic netlists and the kit's cells."""
+def run_ngspice(text, folder, name="run", netlists=None, kit_cells=True, limit_s=RUN_LIMIT_S):
+    """Run a deck text at tt, 25 C, 1.2 V with the schematic netlists and, unless told not to, the kit's cells."""
+    netlists = NETLISTS if netlists is None else netlists
     kit = kit_root()
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
-    missing = [str(path) for path in NETLISTS if not path.is_file()]
+    missing = [str(path) for path in netlists if not path.is_file()]
     if missing:
         raise BenchError(f"no netlist {', '.join(missing)}: run make first")
     folder.mkdir(parents=True, exist_ok=True)
@@ -88,14 +89,14 @@ def run_ngspice(text, folder, name="run"):
     models = kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     stdcells = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     header = [f"* {name}", f".lib {models} mos_tt", ".temp 25"]
-    header += [f".include {path}" for path in (*NETLISTS, stdcells)]
+    header += [f".include {path}" for path in (*netlists, *([stdcells] if kit_cells else []))]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(header) + "\n" + text + "\n.end\n")
 
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, timeout=RUN_LIMIT_S)
+                              capture_output=True, text=True, timeout=limit_s)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{deck}: ngspice did not finish") from None
     log = done.stdout + done.stderr

@@ -1,14 +1,11 @@
 import importlib.util
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from bolift import cells, liberty
-from test_benches import BenchError, body, figure, kit_root, read_figures
+from test_benches import BenchError, body, figure, read_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "noise.sp"
@@ -35,33 +32,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 def run_deck(text, folder, name, netlists=None):
     """A deck body at tt, 25 C, 1.2 V with the given cell netlists; figures of its log."""
-    netlists = NETLISTS if netlists is None else netlists
-    kit = kit_root()
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    missing = [str(path) for path in netlists if not path.is_file()]
-    if missing:
-        raise BenchError(f"no netlist {', '.join(missing)}: run make first")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-
-    models = kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    header = [f"* {name}", f".lib {models} mos_tt", ".temp 25"]
-    header += [f".include {path}" for path in netlists]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(header) + "\n" + text + "\n.end\n")
-
-    environment = dict(os.environ, PDK=kit.name, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice did not finish") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"{deck}: ngspice exited with {done.returncode}")
-    return read_figures(log, str(deck))
+    return run_ngspice(text, folder, name, NETLISTS if netlists is None else netlists, kit_cells=False,
+                       limit_s=RUN_LIMIT_S)
 
 
 def run_bench(folder, netlists=None, **parameters):

@@ -159,17 +159,10 @@ def pwl_text(points):
     return "pwl(" + " ".join(f"{time:.10g} {volts:.10g}" for time, volts in points) + ")"
 
 
-def flop_arc_deck(cell, kind, netlist, corner, data_rises, slew_ns, loads_pf, steps_ns, prefix,
-                  histories=HISTORIES):
-    """CLK to Q for one captured value and clock slew, each load after each history."""
-    if not loads_pf or len(steps_ns) != len(loads_pf):
-        raise SettingsError(f"{prefix}: {len(steps_ns)} pre-edge times for {len(loads_pf)} loads")
+def flop_sources(kind, first):
+    """Sources, load and .control preamble of a flip-flop deck, starting on the first sequence."""
     data, clock, out = (name.lower() for name in (kind.data, kind.clock, kind.output))
-    title = (f"{cell} {kind.clock} to {kind.output} capturing {int(data_rises)}, "
-             f"slew {slew_ns:g} ns, {corner.name}")
-    lines = flop_header(title, netlist, cell, kind, corner)
-    first = waveform.capture(kind.clock_low, corner.vdd, data_rises, slew_ns, steps_ns[0])
-    lines += [
+    return [
         f"v{clock} {clock} 0 {pwl_text(first.clock)}",
         f"v{data} {data} 0 {pwl_text(first.data)}",
         f"cload {out} 0 1f",
@@ -179,20 +172,41 @@ def flop_arc_deck(cell, kind, netlist, corner, data_rises, slew_ns, loads_pf, st
         "set wr_vecnames",
         "save " + " ".join(flop_columns(kind)[1:]),
     ]
+
+
+def flop_run(kind, sequence, name, load=None):
+    """One transient of a flip-flop deck, written to name."""
+    data, clock = kind.data.lower(), kind.clock.lower()
+    lines = [
+        f"alter @v{clock}[pwl] = {waveform.points_vector(sequence.clock)}",
+        f"alter @v{data}[pwl] = {waveform.points_vector(sequence.data)}",
+    ]
+    if load is not None:
+        lines.append(f"alter cload = {load * 1e-12:.6g}")
+    return lines + [
+        tran_line(sequence.stop),
+        f"wrdata {name} " + " ".join(flop_columns(kind)[1:]),
+        "destroy all",
+    ]
+
+
+def flop_arc_deck(cell, kind, netlist, corner, data_rises, slew_ns, loads_pf, steps_ns, prefix,
+                  histories=HISTORIES):
+    """CLK to Q for one captured value and clock slew, each load after each history."""
+    if not loads_pf or len(steps_ns) != len(loads_pf):
+        raise SettingsError(f"{prefix}: {len(steps_ns)} pre-edge times for {len(loads_pf)} loads")
+    title = (f"{cell} {kind.clock} to {kind.output} capturing {int(data_rises)}, "
+             f"slew {slew_ns:g} ns, {corner.name}")
+    lines = flop_header(title, netlist, cell, kind, corner)
+    first = waveform.capture(kind.clock_low, corner.vdd, data_rises, slew_ns, steps_ns[0])
+    lines += flop_sources(kind, first)
     records = []
     for number, (load, step) in enumerate(zip(loads_pf, steps_ns)):
         for history in histories:
             sequence = waveform.capture(kind.clock_low, corner.vdd, data_rises, slew_ns, step, history)
             name = f"{prefix}.{number}.{history}.txt"
             records.append(FlopRecord(name, load, history, sequence))
-            lines += [
-                f"alter @v{clock}[pwl] = {waveform.points_vector(sequence.clock)}",
-                f"alter @v{data}[pwl] = {waveform.points_vector(sequence.data)}",
-                f"alter cload = {load * 1e-12:.6g}",
-                tran_line(sequence.stop),
-                f"wrdata {name} " + " ".join(flop_columns(kind)[1:]),
-                "destroy all",
-            ]
+            lines += flop_run(kind, sequence, name, load)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), records
 
@@ -400,32 +414,16 @@ def leakage_flop_deck(cell, kind, netlist, corner, node_texts):
 
 def pin_deck(cell, kind, netlist, corner, slew_ns, step_ns, prefix):
     """CLK toggling with D equal to the stored value, and D toggling with CLK low, both stored values."""
-    data, clock, out = (name.lower() for name in (kind.data, kind.clock, kind.output))
     lines = flop_header(f"{cell} pins, slew {slew_ns:g} ns, {corner.name}", netlist, cell, kind, corner)
     first, _ = waveform.toggle(kind.clock_low, corner.vdd, slew_ns, step_ns, False, "clock")
-    lines += [
-        f"v{clock} {clock} 0 {pwl_text(first.clock)}",
-        f"v{data} {data} 0 {pwl_text(first.data)}",
-        f"cload {out} 0 1f",
-        FLOP_OPTIONS,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(flop_columns(kind)[1:]),
-    ]
+    lines += flop_sources(kind, first)
     records = []
     for pin in ("clock", "data"):
         for stored_high in (False, True):
             sequence, back = waveform.toggle(kind.clock_low, corner.vdd, slew_ns, step_ns, stored_high, pin)
             name = f"{prefix}.{pin}.{int(stored_high)}.txt"
             records.append(PinRecord(name, pin, stored_high, sequence, back))
-            lines += [
-                f"alter @v{clock}[pwl] = {waveform.points_vector(sequence.clock)}",
-                f"alter @v{data}[pwl] = {waveform.points_vector(sequence.data)}",
-                tran_line(sequence.stop),
-                f"wrdata {name} " + " ".join(flop_columns(kind)[1:]),
-                "destroy all",
-            ]
+            lines += flop_run(kind, sequence, name)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), records
 

@@ -104,6 +104,24 @@ def named_tables(figures, names, template, what):
         lines += table_text(name, template, table, f"{what} {name}", 8)
     return lines
 
+
+def output_arc_lines(figures, related, sense, timing_type, delay_template, power_template, what):
+    """The timing and internal_power groups of an output pin, closing the pin and the cell."""
+    lines = [
+        "      timing () {",
+        f'        related_pin : "{related}";',
+        f"        timing_sense : {sense};",
+        f"        timing_type : {timing_type};",
+    ]
+    lines += named_tables(figures, TIMING_TABLES, delay_template, what)
+    lines += [
+        "      }",
+        "      internal_power () {",
+        f'        related_pin : "{related}";',
+    ]
+    lines += named_tables(figures, POWER_TABLES, power_template, what)
+    return lines + ["      }", "    }", "  }"]
+
 def header_lines(name, corner, slews, loads):
     vdd, temp = number(corner.vdd, "vdd"), number(corner.temp, "temperature")
     lines = [
@@ -201,19 +219,8 @@ def cell_lines(figures, slews):
         "      related_power_pin : VDD;",
         "      related_ground_pin : VSS;",
         f"      max_capacitance : {number(figures.max_capacitance, f'{what} max_capacitance')};",
-        "      timing () {",
-        f'        related_pin : "{kind.input}";',
-        f"        timing_sense : {kind.sense};",
-        "        timing_type : combinational;",
     ]
-    lines += named_tables(figures, TIMING_TABLES, DELAY_TEMPLATE, what)
-    lines += [
-        "      }",
-        "      internal_power () {",
-        f'        related_pin : "{kind.input}";',
-    ]
-    lines += named_tables(figures, POWER_TABLES, POWER_TEMPLATE, what)
-    lines += ["      }", "    }", "  }"]
+    lines += output_arc_lines(figures, kind.input, kind.sense, "combinational", DELAY_TEMPLATE, POWER_TEMPLATE, what)
     return lines
 
 
@@ -334,17 +341,7 @@ def flop_lines(figures, slews):
         "      related_power_pin : VDD;",
         "      related_ground_pin : VSS;",
         f"      max_capacitance : {number(figures.max_capacitance, f'{what} max_capacitance')};",
-        "      timing () {",
-        f'        related_pin : "{kind.clock}";',
-        "        timing_sense : non_unate;",
-        "        timing_type : rising_edge;",
     ]
-    lines += named_tables(figures, TIMING_TABLES, FLOP_DELAY_TEMPLATE, what)
-    lines += [
-        "      }",
-        "      internal_power () {",
-        f'        related_pin : "{kind.clock}";',
-    ]
-    lines += named_tables(figures, POWER_TABLES, FLOP_POWER_TEMPLATE, what)
-    lines += ["      }", "    }", "  }"]
+    lines += output_arc_lines(figures, kind.clock, "non_unate", "rising_edge", FLOP_DELAY_TEMPLATE,
+                              FLOP_POWER_TEMPLATE, what)
     return lines

@@ -71,18 +71,24 @@ def table_point(values, wanted, what):
     raise FigureError(f"{what} {wanted:g} is not a point of the grid {values}")
 
 
+def arcs_by_edge(arcs, edge, slews, loads, what, describe):
+    """Arc results keyed by (edge sense, slew), with every sense and slew present and every load measured."""
+    by_key = {(getattr(arc.job, edge), arc.job.slew_ns): arc for arc in arcs}
+    for rises in (True, False):
+        for slew in slews:
+            arc = by_key.get((rises, slew))
+            if arc is None:
+                raise FigureError(f"{what}: no result {describe(rises)} at slew {slew:g} ns")
+            if len(arc.edges) != len(loads):
+                raise FigureError(f"{what}: {len(arc.edges)} edges for {len(loads)} loads")
+    return by_key
+
+
 def assemble(cell, kind, corner, arcs, leakage, area, max_capacitance, slews, loads,
              capacitance_slew, capacitance_load):
     """Figures of one cell at one corner from its arc results (one per input sense and slew)."""
-    by_key = {(arc.job.input_rises, arc.job.slew_ns): arc for arc in arcs}
-    for input_rises in (True, False):
-        for slew in slews:
-            arc = by_key.get((input_rises, slew))
-            if arc is None:
-                raise FigureError(f"{cell} at {corner.name}: no result for input "
-                                  f"{'rise' if input_rises else 'fall'} at slew {slew:g} ns")
-            if len(arc.edges) != len(loads):
-                raise FigureError(f"{cell} at {corner.name}: {len(arc.edges)} edges for {len(loads)} loads")
+    by_key = arcs_by_edge(arcs, "input_rises", slews, loads, f"{cell} at {corner.name}",
+                          lambda rises: f"for input {'rise' if rises else 'fall'}")
 
     tables, low_levels, charges = {}, [], {}
     slew_point = table_point(slews, capacitance_slew, "capacitance slew")
@@ -178,15 +184,8 @@ def assemble_flop(cell, kind, corner, arcs, searches, pins, leakage, area, max_c
     D rises, D slew, CLK slew): SearchResult}; pins: PinResult for each slew; leakage:
     {state: measure.Leakage}.
     """
-    by_key = {(arc.job.data_rises, arc.job.slew_ns): arc for arc in arcs}
-    for data_rises in (True, False):
-        for slew in slews:
-            arc = by_key.get((data_rises, slew))
-            if arc is None:
-                raise FigureError(f"{cell} at {corner.name}: no result capturing {int(data_rises)} "
-                                  f"at slew {slew:g} ns")
-            if len(arc.edges) != len(loads):
-                raise FigureError(f"{cell} at {corner.name}: {len(arc.edges)} edges for {len(loads)} loads")
+    by_key = arcs_by_edge(arcs, "data_rises", slews, loads, f"{cell} at {corner.name}",
+                          lambda rises: f"capturing {int(rises)}")
     missing = [state for state in STATES if state not in leakage]
     if missing:
         raise FigureError(f"{cell} at {corner.name}: no leakage for the states {missing}")
