@@ -22,6 +22,9 @@ FLOPS = ("bo_dff_nclk",)
 NOISE_ROWS = (("noise_margin", "noise margin, smallest (V)", min, 3),
               ("idle_current", "low-phase supply current, largest (nA)", max, 1))
 
+# clock_high bench row: supply current of the worst state with CLK stopped high
+CLOCK_HIGH_ROW = "clock_high_current"
+
 DESCRIPTIONS = {
     "bo_clkinv_rvs_4": (
         "bo_clkinv_rvs_4 is the reduced-swing (RVS) clock inverter. A series foot NMOS, gated by the output, "
@@ -221,6 +224,29 @@ def noise_lines(figures):
     return lines + [""]
 
 
+def clock_high_lines(figures, supplies):
+    """What a clock stopped high costs at each corner, in current and in energy per us, or a plain
+    statement that the bench did not run."""
+    lines = ["A gated clock must stop low at the receivers. With CLK high and D opposite to Q, the restore "
+             "device of the node that fell at the last edge fights the clocked hold for as long as CLK stays "
+             "high, so a clock stopped in its high phase costs the current below in every receiver whose D "
+             "differs from its Q.", "",
+             "The clock_high bench (benches/clock_high.sp) drives the clock pin from bo_clkinv_rvs_4 into its "
+             "rated load, lets each receiver capture its Q, turns D 1 ns after the edge where the state asks "
+             "for it, and holds CLK high for 1 us. The current is the mean supply current over the last 100 ns, "
+             "the worst of the four combinations of D and Q, and the energy is that current at VDD for 1 us.", ""]
+    if CLOCK_HIGH_ROW not in figures:
+        return lines + [f"The clock_high bench figure ({CLOCK_HIGH_ROW}) is not in signoff's spec/values.csv, "
+                        "so the cost of a clock stopped high was not run for this datasheet.", ""]
+    currents = {corner: figure(figures, CLOCK_HIGH_ROW, corner) for corner, _ in CORNERS}
+    lines += ["| figure | " + " | ".join(label for _, label in CORNERS) + " |", "|---|" + "---|" * len(CORNERS),
+              "| supply current with CLK high, largest (nA) | "
+              + " | ".join(_number(currents[corner], 0) for corner, _ in CORNERS) + " |",
+              "| energy per us with CLK high (pJ) | "
+              + " | ".join(_number(currents[corner] * supplies[corner] * 1e-3, 2) for corner, _ in CORNERS) + " |"]
+    return lines + [""]
+
+
 def flop_datasheet(name, ours, kits, figures):
     cell = cells.find(name)
     if not cell.kit_twin or cell.rated_load_ff <= 0:
@@ -273,10 +299,13 @@ def flop_datasheet(name, ours, kits, figures):
               "still holds. It also reports the receiver's mean supply current late in the low phase, the worst of "
               "the four combinations of D and Q.", ""]
     lines += noise_lines(figures)
+
+    lines += ["## Clock stopped high", ""]
+    lines += clock_high_lines(figures, {corner: ours[corner].number("nom_voltage") for corner, _ in CORNERS})
     lines += ["Source: lib/bolift_typ_1p20V_25C.lib and lib/bolift_slow_1p08V_125C.lib, written by "
               "`python3 -m bolift.characterise` on the netlist of `signoff extract`, the kit's sg13g2_stdcell "
-              "Liberty of the same corners, and the noise bench as run by `signoff run signoff/bolift.toml`, "
-              "read from its spec/values.csv.", ""]
+              "Liberty of the same corners, and the noise and clock_high benches as run by "
+              "`signoff run signoff/bolift.toml`, read from its spec/values.csv.", ""]
     return "\n".join(lines)
 
 

@@ -150,3 +150,37 @@ def test_flop_without_kit_twin_or_rated_load_fails(monkeypatch):
         for cell in datasheet.cells.CELLS))
     with pytest.raises(datasheet.DatasheetError, match="needs a kit twin and a rated load"):
         datasheet.flop_datasheet("bo_dff_nclk", {}, {}, {})
+
+
+SUPPLIES = {"typ_1p20V_25C": 1.2, "slow_1p08V_125C": 1.08}
+
+
+def test_clock_high_gives_current_and_energy_per_microsecond(tmp_path):
+    # 17378.4 nA at 1.2 V for 1 us is 20.85 pJ, and 8804 nA at 1.08 V is 9.51 pJ
+    figures = noise_csv(tmp_path, [("clock_high_current", "typ_1p20V_25C", 17378.4),
+                                   ("clock_high_current", "slow_1p08V_125C", 8804.0)])
+    lines = datasheet.clock_high_lines(figures, SUPPLIES)
+    assert "A gated clock must stop low at the receivers." in lines[0]
+    assert "| supply current with CLK high, largest (nA) | 17378 | 8804 |" in lines
+    assert "| energy per us with CLK high (pJ) | 20.85 | 9.51 |" in lines
+
+
+def test_missing_clock_high_row_is_said_to_be_not_run(tmp_path):
+    lines = datasheet.clock_high_lines(noise_csv(tmp_path, [("idle_current", "typ_1p20V_25C", 80.0)]), SUPPLIES)
+    text = " ".join(lines)
+    assert "must stop low" in text
+    assert "(clock_high_current) is not in signoff's spec/values.csv" in text
+    assert not re.search(r"\| \d", text)
+
+
+def test_clock_high_row_missing_at_one_corner_fails(tmp_path):
+    figures = noise_csv(tmp_path, [("clock_high_current", "typ_1p20V_25C", 17378.4)])
+    with pytest.raises(datasheet.DatasheetError, match="clock_high_current is missing at slow_1p08V_125C"):
+        datasheet.clock_high_lines(figures, SUPPLIES)
+
+
+def test_clock_high_row_printed_twice_fails(tmp_path):
+    figures = noise_csv(tmp_path, [("clock_high_current", corner, value) for corner, _ in datasheet.CORNERS
+                                   for value in (17378.4, 9000.0)])
+    with pytest.raises(datasheet.DatasheetError, match="expected 1 values, found 2"):
+        datasheet.clock_high_lines(figures, SUPPLIES)
