@@ -85,12 +85,13 @@ def clock_edge_trace(low, delay_ps):
     return measure.Trace(time, clock, out, [0.0] * 3000, [0.0] * 3000)
 
 
-def test_clock_delay_is_taken_at_the_middle_of_its_swing():
-    edge = measure.measure_edge(clock_edge_trace(0.5, 200), 1.2, True, False, 1e-9, "case", input_low=0.5)
-    assert edge.delay == pytest.approx(200e-12, abs=0.5e-12)
-    # the same edge read at 50% of VDD starts 14.3 ps earlier on the clock
-    full = measure.measure_edge(clock_edge_trace(0.5, 200), 1.2, True, False, 1e-9, "case")
-    assert full.delay - edge.delay == pytest.approx(100e-12 * 0.25 / 0.7, abs=0.5e-12)
+def test_clock_delay_is_taken_at_half_vdd():
+    # CLK passes 0.6 V 100 ps * 0.1 / 0.7 into its ramp, 35.7 ps before the middle of its swing
+    edge = measure.measure_edge(clock_edge_trace(0.5, 200), 1.2, True, False, 1e-9, "case")
+    assert edge.delay == pytest.approx(200e-12 + 100e-12 * 0.25 / 0.7, abs=0.5e-12)
+    # a full-swing clock has its middle at 0.6 V
+    full = measure.measure_edge(clock_edge_trace(0.0, 200), 1.2, True, False, 1e-9, "case")
+    assert full.delay == pytest.approx(200e-12, abs=0.5e-12)
 
 
 # waveforms against a deck that signoff wrote
@@ -427,9 +428,10 @@ def flop_figures():
               ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
     constraints = {key: grid_table(constraint, constraint, 0.2 if key[0] == "setup_rising" else 0.1)
                    for key in library.CONSTRAINTS}
+    pulse_widths = {"high": library.Table(constraint, (), (0.15, 1.7)), "low": library.Table(constraint, (), (0.08, 0.3))}
     energy = library.Table(slews, (), (0.001, 0.002))
     return library.FlopFigures(
-        "bo_dff_nclk", FLOP, 47.174, 0.1, tables, constraints,
+        "bo_dff_nclk", FLOP, 47.174, 0.1, tables, constraints, pulse_widths,
         {(pin, rises): 0.002 for pin in ("clock", "data") for rises in (True, False)},
         {(pin, stored): (energy, energy) for pin in ("clock", "data") for stored in (False, True)},
         {state: 200.0 + index for index, state in enumerate(deck.STATES)}), slews, loads, constraint
@@ -453,6 +455,21 @@ def test_flop_liberty_reads_back(tmp_path):
     assert kinds == {"setup_rising", "hold_rising"}
     whens = [group.attributes["when"].strip('"') for group in cell.all("leakage_power")]
     assert len(set(whens)) == 8 and "!CLK&D&Q" in whens
+    pulse = cell.find("pin", "CLK").find("timing")
+    assert pulse.attributes["timing_type"] == "min_pulse_width"
+    assert pulse.attributes["related_pin"].strip('"') == "CLK"
+    # rise_constraint is the high phase, fall_constraint the low phase
+    for kind, values in (("rise_constraint", [0.15, 1.7]), ("fall_constraint", [0.08, 0.3])):
+        table = reader.table(pulse.find(kind))
+        assert table.index_1 == list(constraint)
+        assert [row[0] for row in table.values] == values
+
+
+def test_flop_liberty_without_a_pulse_width_fails():
+    figures, slews, loads, constraint = flop_figures()
+    del figures.pulse_widths["low"]
+    with pytest.raises(liberty.LibertyWriteError, match="no min_pulse_width of the low phase"):
+        liberty.library_text("case", TYP, [figures], slews, (0.002, 0.065), loads, constraint)
 
 
 def test_flop_liberty_without_a_constraint_fails():
@@ -517,8 +534,8 @@ def direct_runs(tmp_path, runs):
     return traces
 
 
-def q_delay(trace, clock_middle, rising):
-    """Last crossing of Q through 0.6 V in the given sense, after the clock's middle, or None."""
+def q_delay(trace, clock_at_half, rising):
+    """Last crossing of Q through 0.6 V in the given sense, after CLK passed 0.6 V, or None."""
     time, q = trace
     if (q[-1] > 0.6) != rising:
         return None
@@ -526,47 +543,53 @@ def q_delay(trace, clock_middle, rising):
     for index in range(1, len(time)):
         if (q[index - 1] - 0.6) * (q[index] - 0.6) < 0:
             found = time[index - 1] + (0.6 - q[index - 1]) / (q[index] - q[index - 1]) * (time[index] - time[index - 1])
-    return found - clock_middle
+    return found - clock_at_half
 
 
 def ramp(start, low, high, span):
     return [(start, low), (start + span, high)]
 
 
+# a CLK ramp from 0.5 V passes 0.6 V a seventh of the way along
+CLOCK_LEAD = 0.1 / 0.7
+
+
 def test_setup_point_against_a_direct_run(tmp_path):
-    # D rises 31 ps ramps at 7.531 ns; CLK stores 0 at 2.5 ns, falls at 5 ns and rises again 'setup' after D
+    # D rises with a 31 ps ramp centred at 7.531 ns; CLK stores 0 at 2.5 ns, falls at 5 ns and passes
+    # 0.6 V again 'setup' after D does
     setup = constraint_ps("setup_rising", "rise_constraint", 0.0186)
     span, half = 0.031e-9, 0.0155e-9
     data_middle = 7.531e-9
     runs = []
     shifts = (FAR_PS, setup + MARGIN_PS, setup - MARGIN_PS)
     for shift_ps in shifts:
-        clock_middle = data_middle + shift_ps * 1e-12
+        clock_start = data_middle + shift_ps * 1e-12 - CLOCK_LEAD * span
         clock = [(0, 0.5)] + ramp(2.5e-9 - 0.0417e-9, 0.5, 1.2, 0.0833e-9) + ramp(5e-9 - 0.0417e-9, 1.2, 0.5, 0.0833e-9) \
-            + ramp(clock_middle - half, 0.5, 1.2, span)
+            + ramp(clock_start, 0.5, 1.2, span)
         data = [(0, 0.0)] + ramp(data_middle - half, 0.0, 1.2, span)
-        runs.append((clock, data, clock_middle + 2.5e-9))
+        runs.append((clock, data, clock_start + span + 2.5e-9))
     traces = direct_runs(tmp_path, runs)
-    middles = [data_middle + shift * 1e-12 for shift in shifts]
-    far, inside, outside = (q_delay(trace, middle, True) for trace, middle in zip(traces, middles))
+    references = [data_middle + shift * 1e-12 for shift in shifts]
+    far, inside, outside = (q_delay(trace, reference, True) for trace, reference in zip(traces, references))
     assert far is not None
     assert inside is not None and inside <= 1.1 * far
     assert outside is None or outside > 1.1 * far
 
 
 def test_hold_point_against_a_direct_run(tmp_path):
-    # D rises at 7.5 ns so that 1 is captured, then falls 'hold' after the CLK middle at 10.031 ns
+    # D rises at 7.5 ns so that 1 is captured, then falls 'hold' after CLK passes 0.6 V on its ramp from 10.0155 ns
     hold = constraint_ps("hold_rising", "fall_constraint", 0.0186)
     span, half = 0.031e-9, 0.0155e-9
-    clock_middle = 10.031e-9
+    clock_start = 10.031e-9 - half
+    clock_at_half = clock_start + CLOCK_LEAD * span
     runs = []
     for shift_ps in (FAR_PS, hold + MARGIN_PS, hold - MARGIN_PS):
         clock = [(0, 0.5)] + ramp(2.5e-9 - 0.0417e-9, 0.5, 1.2, 0.0833e-9) + ramp(5e-9 - 0.0417e-9, 1.2, 0.5, 0.0833e-9) \
-            + ramp(clock_middle - half, 0.5, 1.2, span)
-        late = clock_middle + shift_ps * 1e-12
+            + ramp(clock_start, 0.5, 1.2, span)
+        late = clock_at_half + shift_ps * 1e-12
         data = [(0, 0.0)] + ramp(7.5e-9 - 0.0417e-9, 0.0, 1.2, 0.0833e-9) + ramp(late - half, 1.2, 0.0, span)
-        runs.append((clock, data, max(late, clock_middle) + 2.5e-9))
-    far, inside, outside = (q_delay(trace, clock_middle, True) for trace in direct_runs(tmp_path, runs))
+        runs.append((clock, data, max(late, clock_start) + 2.5e-9))
+    far, inside, outside = (q_delay(trace, clock_at_half, True) for trace in direct_runs(tmp_path, runs))
     assert far is not None
     assert inside is not None and inside <= 1.1 * far
     assert outside is None or outside > 1.1 * far

@@ -90,7 +90,7 @@ class Characterisation:
         raise library.FigureError(f"pre-edge times still moved after {STEP_ROUNDS} rounds at the first slew")
 
     def flop_jobs(self, steps):
-        """Searches, pin runs and leakage of the flip-flops; setup and hold at the first load."""
+        """Searches and pin runs of the flip-flops; setup, hold and pulse widths at the first load."""
         jobs = []
         for cell, corner in self.keys:
             kind = kind_of(cell)
@@ -101,6 +101,8 @@ class Characterisation:
                                    self.flop_loads[0], step)
                      for timing_type, rises in library.CONSTRAINTS
                      for data_slew in self.constraint_slews for clock_slew in self.constraint_slews]
+            jobs += [run.PulseJob(cell, kind, netlist, corner, phase, captured, slew, self.flop_loads[0], step)
+                     for phase in library.PHASES for captured in (True, False) for slew in self.constraint_slews]
             jobs += [run.PinJob(cell, kind, netlist, corner, slew, step) for slew in self.slews]
         return jobs
 
@@ -129,7 +131,10 @@ class Characterisation:
         pins = {key: [result for job, result in flop_results
                       if isinstance(job, run.PinJob) and (job.cell, job.corner) == key]
                 for key in self.keys}
-        return steps, by_key, leakage, searches, pins
+        pulses = {key: {(job.phase, job.data_rises, job.slew_ns): result for job, result in flop_results
+                        if isinstance(job, run.PulseJob) and (job.cell, job.corner) == key}
+                  for key in self.keys}
+        return steps, by_key, leakage, searches, pins, pulses
 
 
 def characterise(names, corners, netlists, lef_folder, output, runs, workers):
@@ -138,7 +143,7 @@ def characterise(names, corners, netlists, lef_folder, output, runs, workers):
     work = Characterisation(names, corners, netlists, runs, workers)
     for folder in Path(runs).glob("worker*"):
         shutil.rmtree(folder)
-    steps, arcs, leakage, searches, pins = work.run()
+    steps, arcs, leakage, searches, pins, pulses = work.run()
 
     texts = {}
     for corner in corners:
@@ -151,7 +156,8 @@ def characterise(names, corners, netlists, lef_folder, output, runs, workers):
                 figures.append(library.assemble_flop(
                     cell, kind, corner, arcs[key], searches[key], pins[key], leakage[key], areas[cell],
                     max_capacitance_of(cell, kind, limits, loads), work.slews, loads,
-                    work.constraint_slews, work.constraint_slews, capacitance_slew=REFERENCE_SLEW_NS))
+                    work.constraint_slews, work.constraint_slews, capacitance_slew=REFERENCE_SLEW_NS,
+                    pulses=pulses[key]))
             else:
                 figures.append(library.assemble(
                     cell, kind, corner, arcs[key], leakage[key], areas[cell],

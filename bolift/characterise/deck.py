@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import waveform
-from .settings import PUSH_OUT, SettingsError
+from .settings import PULSE_APEX_S, PUSH_OUT, SettingsError
 
 SUPPLIES = ("VDD", "VSS")
 OPTIONS = ".option klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1 abstol=1e-12"
@@ -233,38 +233,25 @@ def _check_order(points, shift, what):
         raise SettingsError(f"{what}: the ramps overlap at a shift of {shift * 1e9:.4g} ns")
 
 
-def search_deck(cell, kind, netlist, corner, timing_type, data_rises, data_slew_ns, clock_slew_ns,
-                load_pf, step_ns, steps, reach_ns, prefix):
-    """One setup or hold search: the far trial, then a bisection of the shift, each trial echoed."""
-    data, clock, out = (name.lower() for name in (kind.data, kind.clock, kind.output))
-    trial = waveform.constraint_trial(timing_type, kind.clock_low, corner.vdd, data_rises,
-                                      data_slew_ns, clock_slew_ns, step_ns)
-    failing, passing, far = (value * 1e-9 for value in
-                             waveform.search_range(data_slew_ns, clock_slew_ns, reach_ns, step_ns))
-    for shift in (failing, far):
-        _check_order(trial.clock, shift, f"{prefix} {kind.clock}")
-        _check_order(trial.data, shift, f"{prefix} {kind.data}")
+def bisection_lines(parameter, out, captured_high, half, failing, passing, far, stop, reference, moves,
+                    steps):
+    """The .control loop of a search: the far trial, then steps bisection steps of one parameter.
 
-    half = corner.vdd / 2
-    sense = "rise" if trial.captured_high else "fall"
-    ends_right = f"end_level > {half:.6g}" if trial.captured_high else f"end_level < {half:.6g}"
-    # the reference crossing of CLK moves with the shift only in setup trials
-    clock_middle = f"{trial.clock_middle:.10g} + shift_now" if timing_type == "setup_rising" \
-        else f"{trial.clock_middle:.10g}"
-    title = (f"{cell} {timing_type} {kind.data} {'rise' if data_rises else 'fall'}, "
-             f"{kind.data} slew {data_slew_ns:g} ns, {kind.clock} slew {clock_slew_ns:g} ns, {corner.name}")
-    lines = flop_header(title, netlist, cell, kind, corner)
-    lines += [
-        f".param shift={far:.10g}",
-        f"v{clock} {clock} 0 {_shifted_pwl(trial.clock)}",
-        f"v{data} {data} 0 {_shifted_pwl(trial.data)}",
-        f"cload {out} 0 {load_pf * 1e-12:.6g}",
-        SEARCH_OPTIONS,
+    stop and reference are the end of the run and the time CLK passes 50% of
+    VDD at a parameter of 0; both move with the parameter, reference only where
+    moves is set. Every trial echoes its parameter, Q's final level, whether Q
+    took the captured value and its delay from the reference.
+    """
+    now = f"{parameter}_now"
+    sense = "rise" if captured_high else "fall"
+    ends_right = f"end_level > {half:.6g}" if captured_high else f"end_level < {half:.6g}"
+    clock_reference = f"{reference:.10g} + {now}" if moves else f"{reference:.10g}"
+    return [
         ".control",
         f"save v({out})",
         f"let low = {failing:.10g}",
         f"let high = {passing:.10g}",
-        f"let shift_now = {far:.10g}",
+        f"let {now} = {far:.10g}",
         "let far_delay = 0",
         "let limit = 0",
         "let passed = 0",
@@ -277,13 +264,13 @@ def search_deck(cell, kind, netlist, corner, timing_type, data_rises, data_slew_
         f"while number < {steps}",
         "  setplot const",
         "  if number >= 0",
-        "    let shift_now = (low + high) / 2",
+        f"    let {now} = (low + high) / 2",
         "  end",
-        "  alterparam shift = $&shift_now",
+        f"  alterparam {parameter} = $&{now}",
         "  reset",
-        f"  let stop = {trial.stop:.10g}",
-        "  if shift_now > 0",
-        "    let stop = stop + shift_now",
+        f"  let stop = {stop:.10g}",
+        f"  if {now} > 0",
+        f"    let stop = stop + {now}",
         "  end",
         f"  let most = stop / {SEARCH_POINTS}",
         "  tran $&most $&stop 0 $&most",
@@ -292,10 +279,10 @@ def search_deck(cell, kind, netlist, corner, timing_type, data_rises, data_slew_
         "  let captured = 0",
         f"  if {ends_right}",
         f"    meas tran last_cross when v({out})={half:.6g} {sense}=last",
-        f"    let delay = last_cross - ({clock_middle})",
+        f"    let delay = last_cross - ({clock_reference})",
         "    let captured = 1",
         "  end",
-        '  echo "search $&number $&shift_now $&end_level $&captured $&delay"',
+        f'  echo "search $&number $&{now} $&end_level $&captured $&delay"',
         "  if number < 0",
         "    let far_delay = delay",
         f"    let limit = far_delay + abs(far_delay) * {PUSH_OUT:g}",
@@ -307,9 +294,9 @@ def search_deck(cell, kind, netlist, corner, timing_type, data_rises, data_slew_
         "      end",
         "    end",
         "    if passed > 0",
-        "      let high = shift_now",
+        f"      let high = {now}",
         "    else",
-        "      let low = shift_now",
+        f"      let low = {now}",
         "    end",
         "  end",
         "  destroy all",
@@ -320,6 +307,79 @@ def search_deck(cell, kind, netlist, corner, timing_type, data_rises, data_slew_
         ".end",
         "",
     ]
+
+
+def search_deck(cell, kind, netlist, corner, timing_type, data_rises, data_slew_ns, clock_slew_ns,
+                load_pf, step_ns, steps, reach_ns, prefix):
+    """One setup or hold search: the far trial, then a bisection of the shift, each trial echoed."""
+    data, clock, out = (name.lower() for name in (kind.data, kind.clock, kind.output))
+    trial = waveform.constraint_trial(timing_type, kind.clock_low, corner.vdd, data_rises,
+                                      data_slew_ns, clock_slew_ns, step_ns)
+    failing, passing, far = (value * 1e-9 for value in
+                             waveform.search_range(data_slew_ns, clock_slew_ns, reach_ns, step_ns))
+    for shift in (failing, far):
+        _check_order(trial.clock, shift, f"{prefix} {kind.clock}")
+        _check_order(trial.data, shift, f"{prefix} {kind.data}")
+
+    title = (f"{cell} {timing_type} {kind.data} {'rise' if data_rises else 'fall'}, "
+             f"{kind.data} slew {data_slew_ns:g} ns, {kind.clock} slew {clock_slew_ns:g} ns, {corner.name}")
+    lines = flop_header(title, netlist, cell, kind, corner)
+    lines += [
+        f".param shift={far:.10g}",
+        f"v{clock} {clock} 0 {_shifted_pwl(trial.clock)}",
+        f"v{data} {data} 0 {_shifted_pwl(trial.data)}",
+        f"cload {out} 0 {load_pf * 1e-12:.6g}",
+        SEARCH_OPTIONS,
+    ]
+    # the clock edge moves with the shift only in setup trials
+    lines += bisection_lines("shift", out, trial.captured_high, corner.vdd / 2, failing, passing, far,
+                             trial.stop, trial.clock_reference, timing_type == "setup_rising", steps)
+    return "\n".join(lines), trial, (failing, passing, far)
+
+
+def pulse_pwl(trial):
+    """The clock's PWL with the pulse's points as expressions of the parameter 'width'."""
+    pulse = trial.pulse
+    lead, span, leave = pulse.lead, pulse.span, pulse.leave
+    # the apex level and the last two points follow Pulse.points
+    reach = f"min({(1 - lead) * span:.10g}, width/2)"
+    apex = f"{{{pulse.rest:.10g} + {pulse.away - pulse.rest:.10g}*min(1, (width/2 + {lead * span:.10g})/{span:.10g})}}"
+    back = (f"{{max({leave - (1 - lead) * span:.10g} + width, "
+            f"{leave:.10g} + {reach} + {PULSE_APEX_S:.10g})}}")
+    words = [f"{time:.10g} {volts:.10g}" for time, volts in trial.clock]
+    words += [
+        f"{leave - lead * span:.10g} {pulse.rest:.10g}",
+        f"{{{leave:.10g} + {reach}}} {apex}",
+        f"{back} {apex}",
+        f"{{{leave + lead * span:.10g} + width}} {pulse.rest:.10g}",
+    ]
+    return "pwl(" + " ".join(words) + ")"
+
+
+def pulse_deck(cell, kind, netlist, corner, phase, data_rises, slew_ns, load_pf, step_ns, steps, reach_ns, prefix):
+    """One search of the narrowest CLK pulse after which Q holds the new value; the far trial and a bisection."""
+    data, clock, out = (name.lower() for name in (kind.data, kind.clock, kind.output))
+    trial = waveform.pulse_trial(phase, kind.clock_low, corner.vdd, data_rises, slew_ns, step_ns)
+    failing, passing, far = waveform.pulse_range(trial, reach_ns, step_ns)
+    for width in (failing, far):
+        points = trial.clock_points(width)
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise SettingsError(f"{prefix}: the {kind.clock} pulse overlaps the edges before it "
+                                f"at a width of {width * 1e9:.4g} ns")
+
+    title = (f"{cell} {kind.clock} {phase} pulse capturing {int(data_rises)}, "
+             f"slew {slew_ns:g} ns, {corner.name}")
+    lines = flop_header(title, netlist, cell, kind, corner)
+    lines += [
+        f".param width={far:.10g}",
+        f"v{clock} {clock} 0 {pulse_pwl(trial)}",
+        f"v{data} {data} 0 {pwl_text(trial.data)}",
+        f"cload {out} 0 {load_pf * 1e-12:.6g}",
+        SEARCH_OPTIONS,
+    ]
+    # a low pulse ends with the capturing rise, which moves with the width
+    lines += bisection_lines("width", out, trial.captured_high, corner.vdd / 2, failing, passing, far,
+                             trial.stop, trial.reference, phase == "low", steps)
     return "\n".join(lines), trial, (failing, passing, far)
 
 

@@ -12,6 +12,7 @@ FLOP_DELAY_TEMPLATE = "flop_delay_template"
 FLOP_POWER_TEMPLATE = "flop_energy_template"
 CONSTRAINT_TEMPLATE = "constraint_template"
 PIN_POWER_TEMPLATE = "pin_energy_template"
+PULSE_TEMPLATE = "pulse_template"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 
@@ -85,6 +86,10 @@ def flop_template_lines(slews, flop_loads, constraint_slews):
         "    variable_2 : related_pin_transition;",
         f'    index_1 ("{constraint_text}");',
         f'    index_2 ("{constraint_text}");',
+        "  }",
+        f"  lu_table_template ({PULSE_TEMPLATE}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        f'    index_1 ("{constraint_text}");',
         "  }",
         f"  power_lut_template ({PIN_POWER_TEMPLATE}) {{",
         "    variable_1 : input_transition_time;",
@@ -242,6 +247,10 @@ def library_text(name, corner, cells, slews, loads, flop_loads=None, constraint_
             for key, table in figures.constraints.items():
                 if tuple(table.index_1) != tuple(constraint_slews) or tuple(table.index_2) != tuple(constraint_slews):
                     raise LibertyWriteError(f"{figures.cell} {key[0]}: its index is not the constraint grid")
+            for phase, table in figures.pulse_widths.items():
+                if tuple(table.index_1) != tuple(constraint_slews) or table.index_2:
+                    raise LibertyWriteError(f"{figures.cell} {phase} pulse width: its index is not the "
+                                            f"constraint slews")
             lines += flop_lines(figures, slews)
         else:
             lines += cell_lines(figures, slews)
@@ -305,6 +314,18 @@ def flop_lines(figures, slews):
             f"      rise_capacitance : {number(rise, f'{what} {pin} rise_capacitance')};",
             f"      fall_capacitance : {number(fall, f'{what} {pin} fall_capacitance')};",
         ]
+        if role == "clock":
+            lines += [
+                "      timing () {",
+                f'        related_pin : "{kind.clock}";',
+                "        timing_type : min_pulse_width;",
+            ]
+            for phase, name in (("high", "rise_constraint"), ("low", "fall_constraint")):
+                table = figures.pulse_widths.get(phase)
+                if table is None:
+                    raise LibertyWriteError(f"{what}: no min_pulse_width of the {phase} phase")
+                lines += table_text(name, PULSE_TEMPLATE, table, f"{what} min_pulse_width {name}", 8)
+            lines.append("      }")
         if role == "data":
             for timing_type in ("setup_rising", "hold_rising"):
                 lines += [

@@ -157,6 +157,7 @@ class FlopFigures:
     max_capacitance: float
     tables: dict         # cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power
     constraints: dict    # {(timing type, D rises): Table of D slew by CLK slew}
+    pulse_widths: dict   # {phase: 1-D Table over CLK slews}, high and low
     capacitance: dict    # {(pin, rises): pF}
     pin_energy: dict     # {(pin, stored high): (rise Table, fall Table)}, 1-D over slews, pJ
     leakage: dict        # {(CLK, D, stored): pW}
@@ -176,13 +177,42 @@ def constraint_table(results, key, data_slews, clock_slews, cell, corner_name):
     return Table(tuple(data_slews), tuple(clock_slews), tuple(rows))
 
 
+PHASES = ("high", "low")
+
+
+def widest(results):
+    """The SearchResult with the longest pulse width, from {captured value: SearchResult}."""
+    if not results:
+        raise FigureError("no pulse width search to take the widest from")
+    return results[max(results, key=lambda captured: results[captured].value)]
+
+
+def pulse_table(results, phase, clock_slews, cell, corner_name):
+    """min_pulse_width of one phase over the CLK slews, the wider of the two captured values.
+
+    A cell that captures even when CLK turns back before 50% of VDD needs no
+    pulse that STA can see, so a width below zero is written as zero.
+    """
+    values = []
+    for slew in clock_slews:
+        found = {}
+        for captured in (True, False):
+            result = results.get((phase, captured, slew))
+            if result is None:
+                raise FigureError(f"{cell} at {corner_name}: no {phase} pulse search capturing "
+                                  f"{int(captured)} at slew {slew:g} ns")
+            found[captured] = result
+        values.append(max(widest(found).value, 0.0) * 1e9)
+    return Table(tuple(clock_slews), (), tuple(values))
+
+
 def assemble_flop(cell, kind, corner, arcs, searches, pins, leakage, area, max_capacitance, slews, loads,
-                  data_slews, clock_slews, capacitance_slew):
+                  data_slews, clock_slews, capacitance_slew, pulses):
     """Figures of a flip-flop at one corner.
 
     arcs: FlopArcResult for each captured value and clock slew; searches: {(timing type,
     D rises, D slew, CLK slew): SearchResult}; pins: PinResult for each slew; leakage:
-    {state: measure.Leakage}.
+    {state: measure.Leakage}; pulses: {(phase, captured value, CLK slew): SearchResult}.
     """
     by_key = arcs_by_edge(arcs, "data_rises", slews, loads, f"{cell} at {corner.name}",
                           lambda rises: f"capturing {int(rises)}")
@@ -207,6 +237,7 @@ def assemble_flop(cell, kind, corner, arcs, searches, pins, leakage, area, max_c
 
     constraints = {key: constraint_table(searches, key, data_slews, clock_slews, cell, corner.name)
                    for key in CONSTRAINTS}
+    pulse_widths = {phase: pulse_table(pulses, phase, clock_slews, cell, corner.name) for phase in PHASES}
 
     by_slew = {result.job.slew_ns: result for result in pins}
     for slew in slews:
@@ -236,6 +267,7 @@ def assemble_flop(cell, kind, corner, arcs, searches, pins, leakage, area, max_c
         max_capacitance=max_capacitance,
         tables=tables,
         constraints=constraints,
+        pulse_widths=pulse_widths,
         capacitance=capacitance,
         pin_energy=pin_energy,
         leakage={state: leakage[state].power * 1e12 for state in STATES},

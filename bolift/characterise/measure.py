@@ -1,10 +1,11 @@
 """Reading ngspice's output and measuring edges in it."""
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .settings import DELAY_PCT, SLEW_DERATE, SLEW_LOWER_PCT, SLEW_UPPER_PCT
+from .settings import ARCS_ABSOLUTE_S, ARCS_RELATIVE, SLEW_DERATE, SLEW_LOWER_PCT, SLEW_UPPER_PCT, delay_level
 
 
 class MeasureError(Exception):
@@ -112,16 +113,15 @@ def integral(time, values, begin, end):
     return total
 
 
-def measure_edge(trace, vdd, input_rises, output_rises, start, source, input_low=0.0):
+def measure_edge(trace, vdd, input_rises, output_rises, start, source):
     """Delay, slew, levels, VDD energy and input charge of the edge that begins at start.
 
-    The input's delay threshold is taken on its own swing, from input_low to VDD.
+    Both ends of the delay are taken at 50% of VDD, a reduced-swing clock input's too.
     """
     time = trace.time
     if start <= time[0] or start >= time[-1]:
         raise MeasureError(f"{source}: the edge at {start * 1e9:.4g} ns lies outside the run")
-    middle = DELAY_PCT / 100 * vdd
-    input_middle_level = input_low + DELAY_PCT / 100 * (vdd - input_low)
+    middle = delay_level(vdd)
     lower, upper = SLEW_LOWER_PCT / 100 * vdd, SLEW_UPPER_PCT / 100 * vdd
 
     start_level = value_at(time, trace.output, start)
@@ -132,7 +132,7 @@ def measure_edge(trace, vdd, input_rises, output_rises, start, source, input_low
         raise MeasureError(f"{source}: the output starts its fall at {start_level:.3f} V, "
                            f"below the upper slew threshold {upper:.3f} V")
 
-    input_middle = crossing(time, trace.input, input_middle_level, input_rises, start, f"{source}: input")
+    input_middle = crossing(time, trace.input, middle, input_rises, start, f"{source}: input")
     output_middle = crossing(time, trace.output, middle, output_rises, start, f"{source}: output")
     first, second = (lower, upper) if output_rises else (upper, lower)
     slew_begin = crossing(time, trace.output, first, output_rises, start, f"{source}: output")
@@ -340,3 +340,40 @@ def parse_states(log, source, states):
     if missing:
         raise MeasureError(f"{source}: no leakage result for states {missing}")
     return found
+
+
+# one-point decks
+
+MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+
+
+def parse_measures(log, names, source):
+    """{name: value} of the .meas results that a deck printed, every name exactly once."""
+    found = {}
+    for number, line in enumerate(log.splitlines(), start=1):
+        stripped = line.strip()
+        lowered = stripped.lower()
+        if lowered.startswith("error") or "failed" in lowered:
+            raise MeasureError(f"{source}:{number}: {stripped}")
+        match = MEASURE_LINE.match(stripped)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{source}:{number}: not a number in '{stripped}'") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{source}:{number}: value that is not finite in '{stripped}'")
+        if name in found:
+            raise MeasureError(f"{source}:{number}: second result for {name}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{source}: no result for {', '.join(missing)}")
+    return found
+
+
+def agrees(measured, table, relative=ARCS_RELATIVE, absolute=ARCS_ABSOLUTE_S):
+    """Whether a measured time lies within relative or absolute (s), whichever is wider, of the table's."""
+    return abs(measured - table) <= max(relative * abs(table), absolute)

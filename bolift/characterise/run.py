@@ -5,7 +5,7 @@ import shutil
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import deck, measure
@@ -165,8 +165,7 @@ def run_flop_arc(job, folder, spiceinit):
         trace = measure.clock_trace(columns, clock, output)
         result.all_edges[(record.load_pf, record.history)] = measure.measure_edge(
             trace, job.corner.vdd, True, job.data_rises, record.sequence.start,
-            f"{job.name} at {record.load_pf * 1000:g} fF after the {record.history} history",
-            input_low=job.kind.clock_low)
+            f"{job.name} at {record.load_pf * 1000:g} fF after the {record.history} history")
     for load in job.loads_pf:
         slowest = slowest_history({history: result.all_edges[(load, history)] for history in job.histories})
         result.edges.append(result.all_edges[(load, slowest)])
@@ -205,6 +204,33 @@ def run_search(job, folder, spiceinit):
     text, trial, (failing, passing, far) = deck.search_deck(
         job.cell, job.kind, job.netlist, job.corner, job.timing_type, job.data_rises, job.data_slew_ns,
         job.clock_slew_ns, job.load_pf, job.step_ns, SEARCH_STEPS, SEARCH_REACH_NS, job.name)
+    log = run_deck(text, folder, job.name, spiceinit)
+    result = measure.parse_search(log, f"{Path(folder) / job.name}.log", SEARCH_STEPS, failing, passing, far,
+                                  job.corner.vdd, trial.captured_high, PUSH_OUT)
+    return replace(result, value=trial.figure(result.value))
+
+
+@dataclass(frozen=True)
+class PulseJob:
+    cell: str
+    kind: object
+    netlist: Path
+    corner: Corner
+    phase: str           # high or low
+    data_rises: bool     # the value captured after the pulse
+    slew_ns: float
+    load_pf: float
+    step_ns: float
+
+    @property
+    def name(self):
+        return f"{self.cell}.{self.corner.name}.{self.kind.clock}_{self.phase}{int(self.data_rises)}.{self.slew_ns:g}"
+
+
+def run_pulse(job, folder, spiceinit):
+    text, trial, (failing, passing, far) = deck.pulse_deck(
+        job.cell, job.kind, job.netlist, job.corner, job.phase, job.data_rises, job.slew_ns, job.load_pf,
+        job.step_ns, SEARCH_STEPS, SEARCH_REACH_NS, job.name)
     log = run_deck(text, folder, job.name, spiceinit)
     return measure.parse_search(log, f"{Path(folder) / job.name}.log", SEARCH_STEPS, failing, passing, far,
                                 job.corner.vdd, trial.captured_high, PUSH_OUT)
@@ -299,7 +325,7 @@ def run_all(jobs, build, workers=None):
         return local.folder
 
     runners = {ArcJob: run_arc, LeakageJob: run_leakage, FlopArcJob: run_flop_arc, SearchJob: run_search,
-               FlopLeakageJob: run_flop_leakage, PinJob: run_pins}
+               FlopLeakageJob: run_flop_leakage, PinJob: run_pins, PulseJob: run_pulse}
 
     def one(job):
         return runners[type(job)](job, folder(), spiceinit)

@@ -29,8 +29,9 @@ FLOP_LOADS_PF = (0.001, 0.004, 0.01, 0.02, 0.035, 0.06, 0.1)
 CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
 
 # The clock pin of bo_dff_nclk is driven from the top of the reduced-swing
-# band (vth + 0.05 V at both corners) to VDD, as signoff drives it. Its
-# thresholds are the library's percentages of that swing.
+# band (vth + 0.05 V at both corners) to VDD, as signoff drives it, and its
+# ramp spans that swing. Its delay threshold is 50% of VDD like every other
+# pin's, so that a driver's delay and the receiver's clock-to-Q add up in STA.
 CLOCK_LOW_V = 0.5
 
 # edge timing, in ns
@@ -67,6 +68,19 @@ PUSH_OUT = 0.1
 SEARCH_STEPS = 9
 SEARCH_REACH_NS = 1.2
 
+# Pulse width searches use the same steps, push-out and reach. Where the two
+# ramps of a narrow pulse overlap, the pulse is cut off at the point where
+# they meet, and the two PWL points there lie PULSE_APEX_S apart (s). The
+# failing end of a search is a pulse that turns back PULSE_SMALLEST_S after
+# it starts, so a cell that needs no pulse at all is still found.
+PULSE_APEX_S = 1e-13
+PULSE_SMALLEST_S = 1e-12
+
+# A one-point deck agrees with a table within 5% or 2 ps, whichever is wider,
+# as signoff's arcs check asks of a table.
+ARCS_RELATIVE = 0.05
+ARCS_ABSOLUTE_S = 2e-12
+
 NGSPICE_TIMEOUT_S = 900
 
 
@@ -86,6 +100,11 @@ class Corner:
 def ramp_ns(slew_ns):
     """Duration of the straight input ramp, 0 to 100%, whose table slew is slew_ns."""
     return slew_ns * SLEW_DERATE * 100.0 / (SLEW_UPPER_PCT - SLEW_LOWER_PCT)
+
+
+def delay_level(vdd):
+    """Delay threshold in V, the same on every pin whatever its swing."""
+    return DELAY_PCT / 100 * vdd
 
 
 def check_index(values, name):

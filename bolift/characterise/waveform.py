@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from .settings import PRE_EDGE_SLEW_NS, STEP_NS, SettingsError, ramp_ns
+from .settings import (PRE_EDGE_SLEW_NS, PULSE_APEX_S, PULSE_SMALLEST_S, STEP_NS, SettingsError, delay_level,
+                       ramp_ns)
 
 NS = 1e-9
 
@@ -108,14 +109,39 @@ def capture(clock_low, vdd, data_rises, slew_ns, step_ns=STEP_NS, history="low")
                     start * NS, (measured.end + step_ns + ramp / 2) * NS)
 
 
+def passing_fraction(first, second, level):
+    """Share of a ramp from first to second (V) that lies before it passes level."""
+    if not min(first, second) < level < max(first, second):
+        raise SettingsError(f"{level:g} V lies outside the swing from {first:g} to {second:g} V")
+    return (level - first) / (second - first)
+
+
 @dataclass(frozen=True)
 class Trial:
-    """A setup or hold trial whose moving ramp is shifted by the deck's parameter 'shift' (s)."""
+    """A setup or hold trial whose moving ramp is shifted by the deck's parameter 'shift' (s).
+
+    The shift runs from the middle of one ramp to the middle of the other. The
+    measured CLK rise passes 50% of VDD clock_offset before its middle, because
+    it starts at the clock's low level, so figure() turns a shift into the
+    setup or hold time between the two 50% points.
+    """
+    timing_type: str
     clock: tuple          # PWL points, (s, V, moves)
     data: tuple
     clock_middle: float   # s, at shift 0
+    clock_offset: float   # s, from CLK passing 50% of VDD to its middle
     stop: float           # s, end of the run at shift 0, later by any positive shift
     captured_high: bool   # the value that Q must take
+
+    @property
+    def clock_reference(self):
+        """CLK passes 50% of VDD at shift 0, s."""
+        return self.clock_middle - self.clock_offset
+
+    def figure(self, shift):
+        if self.timing_type == "setup_rising":
+            return shift - self.clock_offset
+        return shift + self.clock_offset
 
 
 def _moving(points, count):
@@ -135,6 +161,7 @@ def constraint_trial(timing_type, clock_low, vdd, data_rises, data_slew_ns, cloc
         raise SettingsError(f"pre-edge time {step_ns} ns is shorter than {STEP_NS} ns")
     first = ramp_ns(PRE_EDGE_SLEW_NS)
     data_ramp, clock_ramp = ramp_ns(data_slew_ns), ramp_ns(clock_slew_ns)
+    offset = (0.5 - passing_fraction(clock_low, vdd, delay_level(vdd))) * clock_ramp * NS
     store = (Ramp(step_ns, first), Ramp(2 * step_ns, first))
     # the run ends a step and the longer ramp after the later of the two edges
     longer = max(data_ramp, clock_ramp)
@@ -146,7 +173,8 @@ def constraint_trial(timing_type, clock_low, vdd, data_rises, data_slew_ns, cloc
         new, old = (vdd, 0.0) if data_rises else (0.0, vdd)
         clock_points = _moving(ramp_points(clock_low, vdd, clock), 2)
         data_points = _moving(ramp_points(old, new, data), 0)
-        return Trial(clock_points, data_points, data_centre * NS, (data_centre + tail) * NS, data_rises)
+        return Trial(timing_type, clock_points, data_points, data_centre * NS, offset, (data_centre + tail) * NS,
+                     data_rises)
     if timing_type == "hold_rising":
         clock_centre = 4 * step_ns + longer
         clock = store + (Ramp(clock_centre, clock_ramp),)
@@ -154,7 +182,8 @@ def constraint_trial(timing_type, clock_low, vdd, data_rises, data_slew_ns, cloc
         late, captured = (vdd, 0.0) if data_rises else (0.0, vdd)
         clock_points = _moving(ramp_points(clock_low, vdd, clock), 0)
         data_points = _moving(ramp_points(late, captured, data), 2)
-        return Trial(clock_points, data_points, clock_centre * NS, (clock_centre + tail) * NS, not data_rises)
+        return Trial(timing_type, clock_points, data_points, clock_centre * NS, offset, (clock_centre + tail) * NS,
+                     not data_rises)
     raise SettingsError(f"unknown constraint '{timing_type}'")
 
 
@@ -169,6 +198,108 @@ def search_range(data_slew_ns, clock_slew_ns, reach_ns, step_ns=STEP_NS):
     """
     half = (ramp_ns(data_slew_ns) + ramp_ns(clock_slew_ns)) / 2
     return -half, half + reach_ns, half + step_ns
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """A CLK pulse whose width between its two 50% points is the deck's parameter 'width' (s).
+
+    The pulse leaves the level 'rest' toward 'away' and comes back, each ramp
+    as long as the table slew asks for. Where the ramps of a narrow pulse would
+    overlap, the pulse turns back where they meet and never reaches 'away'. A
+    width below zero is a pulse that turns back before the threshold, where the
+    two ramps would have passed it that far apart.
+    """
+    leave: float    # s, the leaving ramp passes the threshold
+    span: float     # s, a ramp over the whole swing
+    rest: float     # V
+    away: float     # V
+    threshold: float  # V
+
+    @property
+    def lead(self):
+        """Share of the leaving ramp before it passes the threshold; the returning ramp passes it that share before its end."""
+        return passing_fraction(self.rest, self.away, self.threshold)
+
+    @property
+    def full(self):
+        """Narrowest width (s) at which the pulse still reaches 'away'."""
+        return 2 * (1 - self.lead) * self.span
+
+    @property
+    def least(self):
+        """Width (s) of a pulse that turns back PULSE_SMALLEST_S after it starts."""
+        return 2 * (PULSE_SMALLEST_S - self.lead * self.span)
+
+    def points(self, width):
+        """The four PWL points (s, V) of the pulse at a given width."""
+        if width < self.least:
+            raise SettingsError(f"a pulse {width * 1e9:.4g} ns wide is narrower than the least "
+                                f"{self.least * 1e9:.4g} ns")
+        lead, span = self.lead, self.span
+        reach = min((1 - lead) * span, width / 2)
+        apex = self.rest + (self.away - self.rest) * min(1.0, (width / 2 + lead * span) / span)
+        top = self.leave + reach
+        back = max(self.leave + width - (1 - lead) * span, top + PULSE_APEX_S)
+        return ((self.leave - lead * span, self.rest), (top, apex), (back, apex),
+                (self.leave + width + lead * span, self.rest))
+
+
+@dataclass(frozen=True)
+class PulseTrial:
+    phase: str            # high or low
+    clock: tuple          # PWL points (s, V) before the pulse
+    pulse: Pulse
+    data: tuple           # PWL points (s, V)
+    stop: float           # s, end of the run at width 0, later by the width
+    captured_high: bool   # the value that Q must take
+
+    @property
+    def reference(self):
+        """The capturing CLK rise passes 50% of VDD at width 0, s; a low pulse's moves with the width."""
+        return self.pulse.leave
+
+    def clock_points(self, width):
+        return self.clock + self.pulse.points(width)
+
+
+def pulse_trial(phase, clock_low, vdd, data_rises, slew_ns, step_ns=STEP_NS):
+    """A high or low pulse of CLK, both ramps at the table slew, with D changed in the phase before it.
+
+    High: CLK stores the old D and falls, D turns to the new value one step
+    later, and the pulse's rise captures it. Low: CLK stores the old D, D turns
+    while CLK is still high, and the rise that ends the pulse captures it.
+    """
+    if step_ns < STEP_NS:
+        raise SettingsError(f"pre-edge time {step_ns} ns is shorter than {STEP_NS} ns")
+    first = ramp_ns(PRE_EDGE_SLEW_NS)
+    span = ramp_ns(slew_ns)
+    threshold = delay_level(vdd)
+    new, old = (vdd, 0.0) if data_rises else (0.0, vdd)
+    if phase == "high":
+        clock = ramp_points(clock_low, vdd, (Ramp(step_ns, first), Ramp(2 * step_ns, first)))
+        data = ramp_points(old, new, (Ramp(3 * step_ns, first),))
+        begin, rest, away = 4 * step_ns + span / 2, clock_low, vdd
+    elif phase == "low":
+        clock = ramp_points(clock_low, vdd, (Ramp(step_ns, first),))
+        data = ramp_points(old, new, (Ramp(2 * step_ns, first),))
+        begin, rest, away = 3 * step_ns, vdd, clock_low
+    else:
+        raise SettingsError(f"unknown pulse phase '{phase}'")
+    lead = passing_fraction(rest, away, threshold)
+    pulse = Pulse((begin + lead * span) * NS, span * NS, rest, away, threshold)
+    stop = pulse.leave + lead * pulse.span + (step_ns + span / 2) * NS
+    return PulseTrial(phase, clock, pulse, data, stop, data_rises)
+
+
+def pulse_range(trial, reach_ns, step_ns=STEP_NS):
+    """Widths in s (failing, passing, far) of a pulse search.
+
+    At the failing end the pulse has hardly left its level. The bisection runs
+    up to reach_ns past the narrowest full pulse, and the far trial, whose
+    delay the push-out is measured from, holds the far level for a step.
+    """
+    return trial.pulse.least, trial.pulse.full + reach_ns * NS, trial.pulse.full + step_ns * NS
 
 
 def toggle(clock_low, vdd, slew_ns, step_ns, store_high, pin):
