@@ -24,7 +24,7 @@ class Model:
     body: tuple
     registers: tuple = ()
     clock: str = ""   # the arcs start at its rising edge
-    data: str = ""    # checked against the clock by $setup and $hold
+    data: str = ""    # checked against the clock by $setuphold
 
 
 @dataclass(frozen=True)
@@ -37,17 +37,22 @@ class Arc:
 
 @dataclass(frozen=True)
 class Check:
-    kind: str        # setup or hold
-    data: str
-    clock: str
-    limit_ns: float
+    kind: str        # setuphold, of a data edge against the rising clock, or width, of a clock phase
+    pin: str         # D for setuphold, CLK for width
+    edge: str        # posedge or negedge; a width check's posedge is the high phase
+    limits_ns: tuple  # (setup, hold) or (width,)
 
+
+EDGES = ("posedge", "negedge")
+NOTIFIER = "notifier"
 
 # Supplies are left out of the ports, as in the kit's own models, so that a
-# gate-level netlist from the block flow can use the cells as they are.
+# gate-level netlist from the block flow can use the cells as they are. A
+# timing check that fails toggles the notifier, which turns Q unknown.
 INVERTER = Model(inputs=("A",), outputs=("Y",), body=("assign Y = ~A;",))
-FLIP_FLOP = Model(inputs=("D", "CLK"), outputs=("Q",), body=("always @(posedge CLK) Q <= D;",),
-                  registers=("Q",), clock="CLK", data="D")
+FLIP_FLOP = Model(inputs=("D", "CLK"), outputs=("Q",),
+                  body=("always @(posedge CLK) Q <= D;", f"always @({NOTIFIER}) Q <= 1'bx;"),
+                  registers=("Q", NOTIFIER), clock="CLK", data="D")
 
 MODELS = {
     "bo_clkinv_rvs_4": INVERTER,
@@ -55,7 +60,7 @@ MODELS = {
     "bo_dff_nclk": FLIP_FLOP,
 }
 
-# $setup and $hold are read from the constraint tables at this D and CLK slew (ns)
+# $setuphold and $width are read from the constraint tables at this D and CLK slew (ns)
 CHECK_SLEW_NS = REFERENCE_SLEW_NS
 
 
@@ -84,14 +89,16 @@ def specify_lines(name, model, arcs, checks=()):
             path = f"({arc.related} => {arc.pin})"
         lines.append(f"    {path} = ({arc.rise_ns:.3f}, {arc.fall_ns:.3f});")
     for check in checks:
-        if (check.data, check.clock) != (model.data, model.clock):
-            raise ModelError(f"cell '{name}' has no {check.kind} check of {check.data} against {check.clock}")
-        if check.kind == "setup":
-            lines.append(f"    $setup({check.data}, posedge {check.clock}, {check.limit_ns:.3f});")
-        elif check.kind == "hold":
-            lines.append(f"    $hold(posedge {check.clock}, {check.data}, {check.limit_ns:.3f});")
+        if check.edge not in EDGES:
+            raise ModelError(f"cell '{name}': a timing check on '{check.edge}' {check.pin}")
+        limits = ", ".join(f"{limit:.3f}" for limit in check.limits_ns)
+        if check.kind == "setuphold" and check.pin == model.data and model.clock and len(check.limits_ns) == 2:
+            lines.append(f"    $setuphold(posedge {model.clock}, {check.edge} {check.pin}, {limits}, {NOTIFIER});")
+        elif check.kind == "width" and check.pin == model.clock and model.clock and len(check.limits_ns) == 1:
+            lines.append(f"    $width({check.edge} {check.pin}, {limits}, 0, {NOTIFIER});")
         else:
-            raise ModelError(f"cell '{name}': unknown timing check '{check.kind}'")
+            raise ModelError(f"cell '{name}' has no {check.kind} check on {check.pin} "
+                             f"with {len(check.limits_ns)} limits")
     lines.append("  endspecify")
     return lines
 
@@ -173,8 +180,28 @@ def liberty_arcs(path, names, slew_ns=REFERENCE_SLEW_NS, load_pf=None):
     return arcs
 
 
+def constraint_at(path, name, timing, table_kind, slew_ns, two_slews):
+    group = timing.find(table_kind)
+    if group is None:
+        raise ModelError(f"{path}: {name} {timing.attributes.get('timing_type')} has no {table_kind}")
+    try:
+        table = liberty.table(group)
+        return table.at(slew_ns, slew_ns) if two_slews else table.at(slew_ns, 0.0)
+    except liberty.LibertyError as error:
+        raise ModelError(f"{path}: {name} {timing.attributes.get('timing_type')} {table_kind}: {error}") from None
+
+
+def timing_group(path, name, pin, timing_type, related):
+    found = [group for group in pin.all("timing")
+             if group.attributes.get("timing_type") == timing_type
+             and group.attributes.get("related_pin", "").strip('"') == related]
+    if len(found) != 1:
+        raise ModelError(f"{path}: {name} has {len(found)} {timing_type} groups on {pin.name}")
+    return found[0]
+
+
 def liberty_checks(path, names, slew_ns=CHECK_SLEW_NS):
-    """$setup and $hold of each flip-flop: the larger of the rise and fall constraint at slew_ns for D and CLK."""
+    """$setuphold for each D edge and $width for each CLK phase of every flip-flop, at slew_ns for D and CLK."""
     try:
         library = liberty.read(path, cells=names)
     except (liberty.LibertyError, OSError, UnicodeDecodeError) as error:
@@ -187,26 +214,24 @@ def liberty_checks(path, names, slew_ns=CHECK_SLEW_NS):
         cell = library.find("cell", name)
         if cell is None:
             raise ModelError(f"{path}: no cell {name}")
-        pin = cell.find("pin", model.data)
-        if pin is None:
-            raise ModelError(f"{path}: {name} has no pin {model.data}")
+        pins = {}
+        for pin_name in (model.data, model.clock):
+            pins[pin_name] = cell.find("pin", pin_name)
+            if pins[pin_name] is None:
+                raise ModelError(f"{path}: {name} has no pin {pin_name}")
+        setup = timing_group(path, name, pins[model.data], "setup_rising", model.clock)
+        hold = timing_group(path, name, pins[model.data], "hold_rising", model.clock)
+        width = timing_group(path, name, pins[model.clock], "min_pulse_width", model.clock)
         checks[name] = []
-        for kind in ("setup", "hold"):
-            timing = [group for group in pin.all("timing")
-                      if group.attributes.get("timing_type") == f"{kind}_rising"
-                      and group.attributes.get("related_pin", "").strip('"') == model.clock]
-            if len(timing) != 1:
-                raise ModelError(f"{path}: {name} has {len(timing)} {kind}_rising groups on {model.data}")
-            limits = []
-            for table_kind in ("rise_constraint", "fall_constraint"):
-                group = timing[0].find(table_kind)
-                if group is None:
-                    raise ModelError(f"{path}: {name} {kind}_rising has no {table_kind}")
-                try:
-                    limits.append(liberty.table(group).at(slew_ns, slew_ns))
-                except liberty.LibertyError as error:
-                    raise ModelError(f"{path}: {name} {kind}_rising {table_kind}: {error}") from None
-            checks[name].append(Check(kind, model.data, model.clock, max(limits)))
+        for edge, table_kind in zip(EDGES, ("rise_constraint", "fall_constraint")):
+            limits = tuple(constraint_at(path, name, group, table_kind, slew_ns, True) for group in (setup, hold))
+            checks[name].append(Check("setuphold", model.data, edge, limits))
+        # the rise_constraint of min_pulse_width is the high phase
+        for edge, table_kind in zip(EDGES, ("rise_constraint", "fall_constraint")):
+            limit = constraint_at(path, name, width, table_kind, slew_ns, False)
+            if limit < 0:
+                raise ModelError(f"{path}: {name} min_pulse_width {table_kind} is negative at {slew_ns} ns")
+            checks[name].append(Check("width", model.clock, edge, (limit,)))
     return checks
 
 
@@ -219,8 +244,7 @@ def main(argv=None):
     note = (f"specify delays from {Path(args.liberty).name} at an input slew of "
             f"{REFERENCE_SLEW_NS:g} ns and each cell's rated load")
     if any(model_of(name).clock for name in names if name in MODELS):
-        note += (f"; $setup and $hold, the larger of rise and fall, at D and CLK slews of "
-                 f"{CHECK_SLEW_NS:g} ns")
+        note += f"; $setuphold and $width at D and CLK slews of {CHECK_SLEW_NS:g} ns"
     try:
         text = library_text(names, liberty_arcs(args.liberty, names), note,
                             liberty_checks(args.liberty, names))
