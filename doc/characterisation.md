@@ -13,12 +13,14 @@ The run folders of the workers are build/characterise/workerN. Each worker runs 
 
 | setting | value |
 |---|---|
-| delay thresholds | 50% of VDD, input and output, rise and fall |
+| delay thresholds | 50% of VDD, input and output, rise and fall, on every pin |
 | slew thresholds | 60% and 90% of VDD |
 | slew_derate_from_library | 0.5 |
 | input waveform | a straight ramp from rail to rail |
 
-The clock pin of bo_dff_nclk is driven from 0.50 V, the top of the low-level band, to VDD, as signoff's `levels` entry for the cell drives it. Its thresholds are the same percentages of that swing, so a clock-to-Q delay and a setup or hold time start at 0.85 V on CLK at the typical corner (0.79 V at the slow corner), and a clock slew of 100 ps is a ramp of 167 ps from 0.50 V to VDD. D, Q and the inverters' pins use the full swing.
+The clock pin of bo_dff_nclk is driven from 0.50 V, the top of the low-level band, to VDD, as signoff's `levels` entry for the cell drives it, and a clock slew of 100 ps is a ramp of 167 ps from 0.50 V to VDD. Its delay threshold is 50% of VDD all the same, so a clock-to-Q delay, a setup or hold time and a pulse width are taken where CLK passes 0.6 V at the typical corner (0.54 V at the slow corner). That is the level at which the driver's output is timed, so an STA sum of driver delay and clock-to-Q needs no correction. The middle of the clock's swing (0.85 V typical) would leave 28 to 48 ps out of that sum. D, Q and the inverters' pins use the full swing.
+
+signoff's arcs check measures a pin that has reduced drive levels at the middle of its swing instead, so its CLK items disagree with our tables, and they stand in signoff/pending as a 'tool:' row. A one-point deck of our own takes their place. tests/cases/dff_clock_to_q_tt.sp drives CLK from 0.50 V to VDD at a slew of 0.3294 ns into 10 fF at the typical corner, and tests/test_characterise_clock.py holds its clock-to-Q from 0.6 V to the typical Liberty within 5% or 2 ps. The same deck timed from 0.85 V is 196 ps shorter and must disagree.
 
 A reduced-swing output never gets near VSS, so the slew thresholds sit in the upper part of the swing. The characteriser fails if the highest low level that an RVS output starts a rise from, at any load up to its max_capacitance, lies less than 0.1 V under the lower slew threshold. With the derate of 0.5 a table slew is twice the 60% to 90% time, which puts it on the same 60%-span scale as the kit's 20% to 80% slews. A table slew of 100 ps therefore means an input ramp of 167 ps from rail to rail.
 
@@ -63,13 +65,35 @@ signoff also tries D turning while CLK is still high after the first edge. That 
 
 ## Setup and hold
 
-A setup trial stores the opposite value as above, turns D at 3T plus the longer of the two ramps, and places the measured CLK rise a shift after D, from the middle of one ramp to the middle of the other. A hold trial turns D to the value to be captured at 3T, places the CLK rise at 4T plus the longer ramp, and turns D back a shift after it. The run ends a step and the longer ramp after the later edge. These are the times of signoff's constraint decks.
+A setup trial stores the opposite value as above, turns D at 3T plus the longer of the two ramps, and places the measured CLK rise a shift after D, from the middle of one ramp to the middle of the other. A hold trial turns D to the value to be captured at 3T, places the CLK rise at 4T plus the longer ramp, and turns D back a shift after it. The run ends a step and the longer ramp after the later edge. These are the times of signoff's constraint decks. The table holds the time from D passing 50% of VDD to CLK passing it (the other way round for hold), which differs from the shift by the part of the clock ramp between 0.6 V and its middle (11 ps at the fastest clock slew, 1.5 ns at the slowest, typical corner).
 
-A trial passes when Q takes the captured value and crosses 50% no more than 10% later than in a far trial, where a whole step separates the two ramps, as in the delay arcs. The restore devices of bo_dff_nclk are weak, so the delay keeps falling well past the point where the cell first captures. At the fastest slews (typical corner) it is 16% over the far delay at a setup of 465 ps and still 5% over at 631 ps, which is why the far trial sits a step away.
+A trial passes when Q takes the captured value and crosses 50% no more than 10% later than in a far trial, where a whole step separates the two ramps, as in the delay arcs. The delay in a trial is taken from CLK passing 50% of VDD, as in the delay arcs. The restore devices of bo_dff_nclk are weak, so the delay keeps falling well past the point where the cell first captures. With CLK timed at the middle of its swing, at the fastest slews (typical corner), it was 16% over the far delay at a setup of 465 ps and still 5% over at 631 ps, which is why the far trial sits a step away.
 
 Each search is one ngspice process. It runs the far trial, then 9 bisection steps with alterparam and reset between a failing shift, where one ramp ends as the other begins, and a passing shift 1.2 ns past the ramps. Every trial echoes its shift, Q's final level, whether it captured and its delay. The characteriser reads those lines back, fails on a missing, extra or garbled line, redoes the bisection and checks that each shift is the one it asks for, and fails when no trial, or every trial, passed. The table holds the passing end, which lies at most the range over 512 above the boundary (1.2 ps at the fastest slews, 18 ps at the slowest). Q carries 1 fF in every search.
 
 signoff judges one grid point of each table: the cell must work at the value plus 5% and fail 30% short of it. tests/test_characterise_flop.py checks one setup and one hold point again with a plain transient of its own, 5 ps inside and 5 ps outside the table value.
+
+## Pulse widths
+
+CLK carries min_pulse_width for both phases, as sg13g2_dfrbp_1 does, over the CLK slews of the constraint grid. The rise_constraint is the high phase and the fall_constraint the low phase. Both ramps of a pulse have the table slew, and its width is taken between the two points where CLK passes 50% of VDD.
+
+| phase | sequence | the capturing edge |
+|---|---|---|
+| high | CLK stores the opposite value at T and falls at 2T, D turns at 3T, the pulse's rise starts half a ramp after 4T | the rise that starts the pulse |
+| low | CLK stores the opposite value at T, D turns at 2T while CLK is still high, the pulse's fall starts at 3T | the rise that ends the pulse |
+
+The low phase is where the restore devices must undo the contest of the high phase before the next edge. Each phase is searched for both captured values at every slew, in one ngspice process per search, with the same far trial, push-out, 9 bisection steps and log checks as setup and hold. The far trial holds the far level for a step. The bisection runs from a pulse that turns back 1 ps after it leaves its level, which can never capture, to a full pulse 1.2 ns wider than its two ramps. A pulse too narrow for both of its ramps turns back where they meet, so the search also finds a boundary where the cell no longer needs the full swing. The table holds the wider of the two captured values, with no margin, at most the range over 512 above the boundary (2.5 ps at the fastest slew, 19 ps at the slowest).
+
+| CLK slew (ns) | high, typical | low, typical | high, slow | low, slow |
+|---|---|---|---|---|
+| 0.0186 | 0.276 | 0.426 | 0.448 | 0.803 |
+| 0.51636 | 1.090 | 0 (−0.242) | 1.428 | 0 (−0.067) |
+| 1.263 | 1.978 | 0 (−1.093) | 2.595 | 0 (−1.045) |
+| 2.5074 | 3.269 | 0 (−2.589) | 4.204 | 0 (−2.740) |
+
+From a CLK slew of 0.516 ns on, the cell captures correctly after a low pulse that turns back before 50% of VDD (at 2.5 ns and the typical corner it needs CLK to fall only to 0.82 V), because it restores during the long ramps. The boundary, in brackets, then lies below zero, and the table holds 0, since STA cannot see a pulse that never crosses the threshold. The high phase at the slower slews is narrower than a full pulse as well (at 2.5 ns the rise may turn back at 0.87 V). Note that at the fastest slews the push-out decides both phases. After a high pulse of 190 ps (typical) the cell still captures a 1, but Q crosses 50% of VDD 821 ps after the edge, against 327 ps after a full pulse.
+
+signoff drew its pulse-width points at the 18.6 ps slew in our run and passed them. tests/test_characterise_clock.py checks one high and one low point at that slew with plain transients, 5 ps either side of the table value.
 
 ## Other figures
 
@@ -91,8 +115,8 @@ The energy comes from the same runs as the delays, so it too is taken after the 
 
 The RVS cell's rise delay turns negative at slow input slews and light loads (down to −0.19 ns at 2.5 ns and 2 fF, typical corner). Y starts its rise from the low level, about 0.2 V under the 50% point, and it gets there while a slow input is still above 50%. The fall_power of both cells is negative at fast input slews, because a rising A pushes charge back into VDD through the gate of MP and the wiring between A and VDD. The rise_power carries the same charge the other way, so the sum of the two is the energy of a cycle.
 
-Setup and hold of bo_dff_nclk are long next to its clock-to-Q delay (558 ps against 316 ps at the fastest slews, typical corner), because its restore devices are weak. The state with CLK high and D opposite to Q draws 20.9 uA (typical) for as long as it lasts, because the restore device of the node that fell at the last edge fights the clocked hold. The leakage tables show it as that state's leakage_power.
+Setup and hold of bo_dff_nclk are long next to its clock-to-Q delay (542 ps against 327 ps at the fastest slews, typical corner), because its restore devices are weak. At slow clock slews setup turns negative and hold grows (−0.73 ns and 1.91 ns at a CLK slew of 2.5 ns and the fastest D slew, typical corner), because CLK passes 0.6 V a seventh of the way along its ramp, long before the cell samples. The state with CLK high and D opposite to Q draws 20.9 uA (typical) for as long as it lasts, because the restore device of the node that fell at the last edge fights the clocked hold. The leakage tables show it as that state's leakage_power.
 
 ## Run time
 
-A whole characterisation of the three cells at both corners takes about 64 s on 8 cores and 224 s pinned to 2 cores with `taskset -c 0,1`, and 7 to 8 minutes of CPU in either case. It runs 258 ngspice processes: 108 for the delay arcs (24 of them in the extra rounds that settle the pre-edge times at the first slew), 128 setup and hold searches, 14 for the flip-flop's pin energies and 8 for leakage. The searches take about 60% of the CPU time and the flip-flop's delay arcs about 25%. The inverters alone take under a minute of CPU.
+A whole characterisation of the three cells at both corners runs 278 ngspice processes: 96 for the delay arcs (12 of them in the extra round that settles the pre-edge times at the first slew), 128 setup and hold searches, 32 pulse-width searches, 14 for the flip-flop's pin energies and 8 for leakage. With two workers on a machine shared with other jobs, it took 10.2 minutes and 19.9 minutes of CPU. The same run before the pulse widths and the 50% clock threshold, which then needed a third settling round, took 10.5 minutes and 18.0 minutes of CPU on that machine. On an idle machine that earlier version took 64 s on 8 cores, 224 s pinned to 2 cores with `taskset -c 0,1`, and 7 to 8 minutes of CPU. The inverters alone take under a minute of CPU.
