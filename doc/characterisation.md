@@ -119,4 +119,4 @@ Setup and hold of bo_dff_nclk are long next to its clock-to-Q delay (542 ps agai
 
 ## Run time
 
-A whole characterisation of the three cells at both corners runs 278 ngspice processes: 96 for the delay arcs (12 of them in the extra round that settles the pre-edge times at the first slew), 128 setup and hold searches, 32 pulse-width searches, 14 for the flip-flop's pin energies and 8 for leakage. With two workers on a machine shared with other jobs, it took 10.2 minutes and 19.9 minutes of CPU. The same run before the pulse widths and the 50% clock threshold, which then needed a third settling round, took 10.5 minutes and 18.0 minutes of CPU on that machine. On an idle machine that earlier version took 64 s on 8 cores, 224 s pinned to 2 cores with `taskset -c 0,1`, and 7 to 8 minutes of CPU. The inverters alone take under a minute of CPU.
+A whole characterisation of the three cells at both corners runs 278 ngspice processes: 96 for the delay arcs (12 of them in the extra round that settles the pre-edge times at the first slew), 128 setup and hold searches, 32 pulse-width searches, 14 for the flip-flop's pin energies and 8 for leakage. With two workers on a machine shared with other jobs, two runs took 9.1 and 10.2 minutes and 18 to 20 minutes of CPU, of which the pulse-width searches take about 76 s at each corner. The run before the pulse widths and the 50% clock threshold, which then needed a third settling round, took 10.5 minutes and 18.0 minutes of CPU on that machine. On an idle machine that earlier version took 64 s on 8 cores, 224 s pinned to 2 cores with `taskset -c 0,1`, and 7 to 8 minutes of CPU. The inverters alone take under a minute of CPU.
