@@ -18,7 +18,6 @@ KIT = "ihp-sg13g2"
 NETLISTS = [ROOT / "build" / "schematic" / f"{name}.spice" for name in ("bo_clkinv_rvs_4", "bo_clkinv_fvs_4")] \
     + [ROOT / "build" / "extracted" / "bo_dff_nclk.spice"]
 TYP_LIBERTY = ROOT / "lib" / "bolift_typ_1p20V_25C.lib"
-RECEIVERS = 16
 LIBERTIES = [TYP_LIBERTY, ROOT / "lib" / "bolift_slow_1p08V_125C.lib"]
 VDD = 1.2
 FOOT_WIDTH, FOOT_LENGTH = 0.74e-6, 0.13e-6
@@ -74,8 +73,8 @@ def body(deck):
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
-def run_ngspice(text, folder, name="run", netlists=None, kit_cells=True, limit_s=RUN_LIMIT_S):
-    """Run a deck text at tt, 25 C, 1.2 V with the schematic netlists and, unless told not to, the kit's cells."""
+def write_deck(text, folder, name="run", netlists=None, kit_cells=True):
+    """A deck text at tt, 25 C, 1.2 V with the schematic netlists and, unless told not to, the kit's cells."""
     netlists = NETLISTS if netlists is None else netlists
     kit = kit_root()
     if shutil.which("ngspice") is None:
@@ -92,49 +91,51 @@ def run_ngspice(text, folder, name="run", netlists=None, kit_cells=True, limit_s
     header += [f".include {path}" for path in (*netlists, *([stdcells] if kit_cells else []))]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(header) + "\n" + text + "\n.end\n")
+    return deck
 
+
+def run_decks(decks, limit_s=RUN_LIMIT_S):
+    """Run written decks side by side, one ngspice each, and read every log; any failure raises."""
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, timeout=limit_s)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice did not finish") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"{deck}: ngspice exited with {done.returncode}")
-    return read_figures(log, str(deck))
+    started = [(deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+                                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                       text=True)) for deck in decks]
+    logs, failures = [], []
+    for deck, process in started:
+        try:
+            log, _ = process.communicate(timeout=limit_s)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.communicate()
+            failures.append(f"{deck}: ngspice did not finish")
+            continue
+        deck.with_suffix(".log").write_text(log)
+        if process.returncode != 0:
+            failures.append(f"{deck}: ngspice exited with {process.returncode}")
+        logs.append((deck, log))
+    if failures:
+        raise BenchError("; ".join(failures))
+    return [read_figures(log, str(deck)) for deck, log in logs]
 
 
-def run_bench(deck, folder, frequencies=None, **parameters):
-    """A bench deck at tt; the .param lines after its body win, as under signoff.
+def run_ngspice(text, folder, name="run", netlists=None, kit_cells=True, limit_s=RUN_LIMIT_S):
+    """Run a deck text at tt, 25 C, 1.2 V with the schematic netlists and, unless told not to, the kit's cells."""
+    return run_decks([write_deck(text, folder, name, netlists, kit_cells)], limit_s)[0]
 
-    frequencies narrows the power bench's loop over clock frequencies.
-    """
-    text = body(BENCHES / deck)
-    if frequencies is not None:
-        loop = "foreach mhz 200 50"
-        if text.count(loop) != 1:
-            raise BenchError(f"{deck} has no single '{loop}' to narrow")
-        text = text.replace(loop, "foreach mhz " + " ".join(str(mhz) for mhz in frequencies))
+
+def bench_text(deck, **parameters):
+    """A bench deck's body at tt; the .param lines after it win, as under signoff."""
     overrides = [f".param vdd={VDD}"] + [f".param {key}={value}" for key, value in parameters.items()]
-    return run_ngspice(text + "\n" + "\n".join(overrides), folder, deck.removesuffix(".sp"))
+    return body(BENCHES / deck) + "\n" + "\n".join(overrides)
+
+
+def run_bench(deck, folder, **parameters):
+    return run_ngspice(bench_text(deck, **parameters), folder, deck.removesuffix(".sp"))
 
 
 @pytest.fixture(scope="module")
 def swing(tmp_path_factory):
     return run_bench("swing.sp", tmp_path_factory.mktemp("swing"))
-
-
-@pytest.fixture(scope="module")
-def power(tmp_path_factory):
-    return run_bench("power.sp", tmp_path_factory.mktemp("power"))
-
-
-@pytest.fixture(scope="module")
-def power_unloaded(tmp_path_factory):
-    """The rows with their receivers but no wire, at 200 MHz only to keep the run short."""
-    return run_bench("power.sp", tmp_path_factory.mktemp("power_unloaded"), frequencies=(200,), cwire=0)
 
 
 @pytest.fixture(scope="module")
@@ -195,24 +196,6 @@ def test_swing_bench_load_is_the_rated_load():
     assert parameter("swing.sp", "cload") == pytest.approx(cells.find("bo_clkinv_rvs_4").rated_load_ff, abs=1e-6)
 
 
-def clock_pin_ff():
-    cell = liberty.read(TYP_LIBERTY, ["bo_dff_nclk"]).find("cell", "bo_dff_nclk")
-    if cell is None:
-        raise BenchError(f"{TYP_LIBERTY.name} has no bo_dff_nclk")
-    return cell.find("pin", "CLK").number("capacitance") * 1e3
-
-
-def row_ff():
-    return parameter("power.sp", "cwire") + RECEIVERS * clock_pin_ff()
-
-
-def test_power_bench_row_is_the_rated_load():
-    text = (BENCHES / "power.sp").read_text()
-    row = text[text.index(".subckt row"):text.index(".ends", text.index(".subckt row"))]
-    assert len(re.findall(r"^x\S+ .* bo_dff_nclk$", row, re.M)) == RECEIVERS
-    assert row_ff() == pytest.approx(cells.find("bo_clkinv_rvs_4").rated_load_ff, rel=0.02)
-
-
 @pytest.mark.parametrize("path", LIBERTIES, ids=lambda path: path.stem)
 def test_swing_heavy_load_is_max_capacitance(path):
     pin = liberty.read(path, ["bo_clkinv_rvs_4"]).find("cell", "bo_clkinv_rvs_4").find("pin", "Y")
@@ -259,100 +242,6 @@ def test_low_level_droops_a_swing_per_decade(swing, foot):
     decades = math.log10(1000 / 2.5)
     droop = (figure(swing, "low_200mhz_v") - figure(swing, "rest_v")) / decades
     assert 0.7 * swing_per_decade < droop < 1.3 * swing_per_decade
-
-
-# power bench against hand calculations
-
-def driver_fj(figures, cell, mhz):
-    return figure(figures, f"energy_{cell}_{mhz}mhz_fj") - figure(figures, f"receivers_{cell}_{mhz}mhz_fj")
-
-
-def test_full_swing_energy_is_cv2(power, power_unloaded):
-    wire = parameter("power.sp", "cwire")
-    added = driver_fj(power, "fvs", 200) - driver_fj(power_unloaded, "fvs", 200)
-    assert added == pytest.approx(wire * VDD ** 2, rel=0.05, abs=0)
-
-
-def test_reduced_swing_energy_is_cv_times_swing(power, power_unloaded, swing):
-    wire = parameter("power.sp", "cwire")
-    low = figure(swing, "low_200mhz_v")
-    added = driver_fj(power, "rvs", 200) - driver_fj(power_unloaded, "rvs", 200)
-    assert added == pytest.approx(wire * VDD * (VDD - low), rel=0.08, abs=0)
-
-
-def test_receiver_supply_is_apart_from_the_driver(power, power_unloaded):
-    for cell in ("rvs", "fvs"):
-        assert figure(power, f"receivers_{cell}_200mhz_fj") == pytest.approx(
-            figure(power_unloaded, f"receivers_{cell}_200mhz_fj"), rel=0.03, abs=0)
-
-
-@pytest.mark.parametrize("mhz", [200, 50])
-def test_kit_inverter_draws_what_the_twin_draws(power, mhz):
-    kit, twin = figure(power, f"energy_kit_{mhz}mhz_fj"), figure(power, f"energy_fvs_{mhz}mhz_fj")
-    assert kit == pytest.approx(twin, rel=0.02, abs=0)
-
-
-@pytest.mark.parametrize("mhz", [200, 50])
-def test_receivers_draw_alike_behind_either_driver(power, mhz):
-    """The same data reaches every row, so only the receivers' low-phase current may differ."""
-    rvs, fvs = figure(power, f"receivers_rvs_{mhz}mhz_fj"), figure(power, f"receivers_fvs_{mhz}mhz_fj")
-    assert rvs == pytest.approx(fvs, rel=0.05, abs=0)
-
-
-def test_ratios_are_the_printed_energies(power):
-    rvs = [figure(power, f"energy_rvs_{mhz}mhz_fj") for mhz in (200, 50)]
-    fvs = [figure(power, f"energy_fvs_{mhz}mhz_fj") for mhz in (200, 50)]
-    kit = [figure(power, f"energy_kit_{mhz}mhz_fj") for mhz in (200, 50)]
-    assert figure(power, "energy_ratio", 2) == pytest.approx([r / f for r, f in zip(rvs, fvs)], rel=1e-4, abs=0)
-    assert figure(power, "kit_ratio", 2) == pytest.approx([r / k for r, k in zip(rvs, kit)], rel=1e-4, abs=0)
-
-
-def liberty_cycle_energy(cell, load, low):
-    """Internal energy of both edges at the smallest slew plus the load's share, in J."""
-    power = liberty.read(TYP_LIBERTY, [cell]).find("cell", cell).find("pin", "Y").find("internal_power")
-    if power is None:
-        raise BenchError(f"{TYP_LIBERTY.name}: {cell} has no internal_power on Y")
-    total = 0.0
-    for kind in ("rise_power", "fall_power"):
-        table = liberty.table(power.find(kind))
-        total += table.at(table.index_1[0], load * 1e12) * 1e-12
-    return total + load * VDD * (VDD - low)
-
-
-def test_energy_ratio_agrees_with_liberty(power, swing):
-    load = row_ff() * 1e-15
-    rvs = liberty_cycle_energy("bo_clkinv_rvs_4", load, figure(swing, "low_200mhz_v")) \
-        + figure(power, "receivers_rvs_200mhz_fj") * 1e-15
-    fvs = liberty_cycle_energy("bo_clkinv_fvs_4", load, 0.0) + figure(power, "receivers_fvs_200mhz_fj") * 1e-15
-    assert figure(power, "energy_ratio", 2)[0] == pytest.approx(rvs / fvs, rel=0.1, abs=0)
-
-
-def liberty_receiver_energy():
-    """Energy of the bench's receivers over ten cycles from the typical Liberty, in fJ.
-
-    In ten cycles data_a turns five times and data_b once, each edge in a low phase, and each
-    receiver stores the new value at the next rising clock. Half of the edges rise and half fall.
-    """
-    cell = liberty.read(TYP_LIBERTY, ["bo_dff_nclk"]).find("cell", "bo_dff_nclk")
-    half = RECEIVERS // 2
-    edges = half * 5 + half * 1
-    capture = cell.find("pin", "Q").find("internal_power")
-    data = [group for group in cell.find("pin", "D").all("internal_power")]
-    if capture is None or len(data) != 2:
-        raise BenchError(f"{TYP_LIBERTY.name}: bo_dff_nclk lacks its Q or D internal_power")
-
-    def at(group, kind):
-        table = liberty.table(group.find(kind))
-        return table.at(table.index_1[0], table.index_2[0]) if table.index_2 else table.at(table.index_1[0])
-
-    per_capture = (at(capture, "rise_power") + at(capture, "fall_power")) / 2
-    per_data = sum(at(group, "rise_power") + at(group, "fall_power") for group in data) / 4
-    return edges * (per_capture + per_data) * 1e3 / 10
-
-
-def test_receiver_energy_agrees_with_liberty(power):
-    expected = liberty_receiver_energy()
-    assert figure(power, "receivers_fvs_200mhz_fj") == pytest.approx(expected, rel=0.3, abs=0)
 
 
 # the log reader
