@@ -18,6 +18,13 @@ FREQUENCIES = (("low_50mhz", 50), ("low_100mhz", 100), ("low_200mhz", 200), ("lo
 
 FLOPS = ("bo_dff_nclk",)
 
+# power bench rows, each run once per clock and printing its ratio at both activities in this order
+POWER_CLOCKS = (200, 50)
+POWER_ACTIVITIES = (0.10, 0.50)
+POWER_ROWS = (("power_ratio", "bo_clkinv_rvs_4 over bo_clkinv_fvs_4"),
+              ("power_vs_kit", "bo_clkinv_rvs_4 over sg13g2_inv_4"),
+              ("system_vs_kit", "bo_clkinv_rvs_4 row over the kit row"))
+
 # noise bench rows of the specification, with the figure a datasheet shows at each corner
 NOISE_ROWS = (("noise_margin", "noise margin, smallest (V)", min, 3),
               ("idle_current", "low-phase supply current, largest (nA)", max, 1))
@@ -340,6 +347,25 @@ def low_level_plot(points, title):
     return "\n".join(parts) + "\n"
 
 
+def power_lines(figures):
+    """The power bench's ratios at both clocks and activities, each run keyed as signoff keys its sweep."""
+    lines = ["The power bench drives each cell from an identical full-swing inverter into a row of the rated load, "
+             "16 bo_dff_nclk wired as a shift register and the rest as wire. A kit flip-flop feeds the first "
+             "stage, so the data turns just after each rising edge, as in any pipeline, at an activity of 0.10 or "
+             "0.50. Every row starts from the same preloaded state. The bench integrates the charge from the "
+             "inverter's and the flip-flops' VDD over ten cycles after one cycle of settling. The kit row "
+             "replaces the receivers by sg13g2_dfrbpq_1 behind sg13g2_inv_4, with the same data and wire.", "",
+             "| ratio | clock | activity | " + " | ".join(label for _, label in CORNERS) + " |",
+             "|---|---|---|" + "---|" * len(CORNERS)]
+    for row, label in POWER_ROWS:
+        for clock in POWER_CLOCKS:
+            ratios = [figure(figures, row, f"{corner} mhz={clock}", len(POWER_ACTIVITIES)) for corner, _ in CORNERS]
+            for index, activity in enumerate(POWER_ACTIVITIES):
+                lines.append(f"| {label} | {clock} MHz | {activity:.2f} | "
+                             + " | ".join(_number(values[index], 3) for values in ratios) + " |")
+    return lines + [""]
+
+
 def datasheet(name, ours, kits, figures, plot_name=None):
     cell = cells.find(name)
     load_pf = cell.rated_load_ff / 1e3
@@ -412,19 +438,8 @@ def datasheet(name, ours, kits, figures, plot_name=None):
             lines.append(f"| {frequency} | {500 / frequency:g} | " + " | ".join(_number(level, 3) for level in levels) + " |")
         lines.append("")
 
-    lines += ["## Energy per cycle", "",
-              "The power bench drives each cell from an identical full-swing inverter into a row of the rated "
-              "load, 16 bo_dff_nclk clock pins and the rest as wire. Their data turns in the low phase, every "
-              "other cycle for half of the receivers and every tenth cycle for the others, so some receivers "
-              "hold D opposite to Q for part of a low phase. The bench integrates the charge from the inverter's "
-              "and the receivers' VDD over ten cycles after three cycles of settling.", "",
-              "| ratio | clock | " + " | ".join(label for _, label in CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
-    for row, label in (("power_ratio", "bo_clkinv_rvs_4 over bo_clkinv_fvs_4"),
-                       ("power_vs_kit", "bo_clkinv_rvs_4 over sg13g2_inv_4")):
-        for index, clock in enumerate((200, 50)):
-            ratios = [figure(figures, row, corner, 2)[index] for corner, _ in CORNERS]
-            lines.append(f"| {label} | {clock} MHz | " + " | ".join(_number(ratio, 3) for ratio in ratios) + " |")
-    lines += ["", "Source: the swing and power benches (benches/swing.sp, benches/power.sp) as run by "
+    lines += ["## Energy per cycle", ""] + power_lines(figures)
+    lines += ["Source: the swing and power benches (benches/swing.sp, benches/power.sp) as run by "
               "`signoff run signoff/bolift.toml` on the extracted netlists, read from its spec/values.csv.", ""]
     return "\n".join(lines)
 

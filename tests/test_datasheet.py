@@ -150,3 +150,39 @@ def test_flop_without_kit_twin_or_rated_load_fails(monkeypatch):
         for cell in datasheet.cells.CELLS))
     with pytest.raises(datasheet.DatasheetError, match="needs a kit twin and a rated load"):
         datasheet.flop_datasheet("bo_dff_nclk", {}, {}, {})
+
+
+# power bench
+
+def power_csv(tmp_path, skip=None, single=None):
+    rows = []
+    for row_index, (row, _) in enumerate(datasheet.POWER_ROWS):
+        for corner_index, (corner, _) in enumerate(datasheet.CORNERS):
+            for clock in datasheet.POWER_CLOCKS:
+                where = f"{corner} mhz={clock}"
+                if where == skip:
+                    continue
+                ratios = [0.9 - 0.1 * row_index - 0.01 * corner_index + clock / 1e4, 0.95 + clock / 1e4]
+                rows += [(row, where, ratio) for ratio in ratios[:1 if where == single else 2]]
+    return datasheet.bench_figures(write(tmp_path, HEADER + "".join(f"{row},{where},{value},,layout\n"
+                                                                     for row, where, value in rows)))
+
+
+def test_power_table_keeps_clock_and_activity(tmp_path):
+    lines = datasheet.power_lines(power_csv(tmp_path))
+    table = [line for line in lines if line.startswith("| bo_clkinv")]
+    assert len(table) == len(datasheet.POWER_ROWS) * 4
+    assert table[0] == "| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 200 MHz | 0.10 | 0.920 | 0.910 |"
+    assert table[1] == "| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 200 MHz | 0.50 | 0.970 | 0.970 |"
+    assert table[2] == "| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 50 MHz | 0.10 | 0.905 | 0.895 |"
+    assert table[-1] == "| bo_clkinv_rvs_4 row over the kit row | 50 MHz | 0.50 | 0.955 | 0.955 |"
+
+
+def test_power_run_missing_at_one_clock_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="power_ratio is missing at slow_1p08V_125C mhz=50"):
+        datasheet.power_lines(power_csv(tmp_path, skip="slow_1p08V_125C mhz=50"))
+
+
+def test_power_run_with_one_activity_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="expected 2 values, found 1"):
+        datasheet.power_lines(power_csv(tmp_path, single="typ_1p20V_25C mhz=200"))
