@@ -10,9 +10,10 @@
 .param cwire=30.3f
 
 * The input stays high for half cycles and low for as many, so every stage
-* sees exactly one data change per half cycles in any ten measured cycles.
-* pattern_bit(n) is the bit that a row's feeding flip-flop takes at rising
-* edge n, and stage k holds pattern_bit(n - k) after that edge.
+* sees one data change every half cycles, which makes exactly 1 (activity
+* 0.10) or 5 (0.50) in any ten measured cycles. pattern_bit(n) is the bit
+* that a row's feeding flip-flop takes at rising edge n, and stage k holds
+* pattern_bit(n - k) after that edge.
 .param half={floor(1/activity + 0.5)}
 .func pattern_bit(n) {1 - floor((n - 2)/half) + 2*floor((n - 2)/(2*half))}
 
@@ -44,7 +45,7 @@ xdrv_system clk a_system vdd 0 bo_clkinv_fvs_4
 
 * Inverters under test, each into its own row. The kit orders its ports Y A.
 * The kit row has bo_dff_nclk behind sg13g2_inv_4, and the system row has
-* the kit's smallest flip-flop behind it.
+* the kit's smallest flip-flop, sg13g2_dfrbpq_1, behind it.
 xrvs a_rvs y_rvs vdd_rvs 0 bo_clkinv_rvs_4
 xfvs a_fvs y_fvs vdd_fvs 0 bo_clkinv_fvs_4
 xkit y_kit a_kit vdd_kit 0 sg13g2_inv_4
@@ -160,7 +161,9 @@ set num_threads=1
 
 * Sample n is taken a tenth of a period before rising edge n of the source.
 * Edge 1 settles the clock levels, and the ten measured cycles run from
-* sample 2 to sample 12. Three settling edges moved the energies by 0.1%.
+* sample 2 to sample 12. Three settling cycles instead moved the energies by
+* about 0.1% (tt, 200 MHz, activity 0.10). expected_bit repeats pattern_bit,
+* which the control language cannot call.
 define sample_time(n) (n - 0.5)*cycle - cycle/10
 define expected_bit(n, h) 1 - floor((n - 2)/h) + 2*floor((n - 2)/(2*h))
 let opening = 2
