@@ -160,13 +160,13 @@ rr_system rx_system 0 1T
 set num_threads=1
 
 * Sample n is taken a tenth of a period before rising edge n of the source.
-* Edge 1 settles the clock levels, and the ten measured cycles run from
-* sample 2 to sample 12. Three settling cycles instead moved the energies by
-* about 0.1% (tt, 200 MHz, activity 0.10). expected_bit repeats pattern_bit,
+* Edges 1 to 3 settle the clock levels, and the ten measured cycles run from
+* sample 4 to sample 14. One settling cycle gave energies within about 0.1%
+* of these (tt, 200 MHz, activity 0.10). expected_bit repeats pattern_bit,
 * which the control language cannot call.
 define sample_time(n) (n - 0.5)*cycle - cycle/10
 define expected_bit(n, h) 1 - floor((n - 2)/h) + 2*floor((n - 2)/(2*h))
-let opening = 2
+let opening = 4
 let measured = 10
 let closing = opening + measured
 let stages = 16

@@ -353,7 +353,7 @@ def power_lines(figures):
              "16 bo_dff_nclk wired as a shift register and the rest as wire. A kit flip-flop feeds the first "
              "stage, so the data turns just after each rising edge, as in any pipeline, at an activity of 0.10 or "
              "0.50. Every row starts from the same preloaded state. The bench integrates the charge from the "
-             "inverter's and the flip-flops' VDD over ten cycles after one cycle of settling. The kit row "
+             "inverter's and the flip-flops' VDD over ten cycles after three cycles of settling. The kit row "
              "replaces the receivers by sg13g2_dfrbpq_1 behind sg13g2_inv_4, with the same data and wire.", "",
              "| ratio | clock | activity | " + " | ".join(label for _, label in CORNERS) + " |",
              "|---|---|---|" + "---|" * len(CORNERS)]
