@@ -110,7 +110,7 @@ def runs(tmp_path_factory):
     unloaded = tmp_path_factory.mktemp("pipeline_unloaded")
     decks = [write_deck(measured_text(), folder, "power"), write_deck(unloaded_text(), unloaded, "power")]
     measured, _ = run_decks(decks, PIPELINE_LIMIT_S)
-    return {"folder": folder, "raw": measured, "figures": load_log(folder / "power.log"),
+    return {"folder": folder, "extra": measured, "figures": load_log(folder / "power.log"),
             "unloaded": load_log(unloaded / "power.log", (10,))}
 
 
@@ -161,7 +161,7 @@ def test_row_is_the_rated_load():
 
 
 def test_every_power_row_shares_the_runs():
-    """Rows with the same sweep share one run of each deck; a row without it would run the deck's default."""
+    """Rows with the same sweep share one run for each clock and corner; a row without it would run the default."""
     rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["figure"].startswith("power.")]
     assert {row["name"] for row in rows} >= {"power_ratio", "power_vs_kit", "system_vs_kit", "wrong_bits", "activity"}
     assert all(row.get("at") == {"mhz": [200, 50]} for row in rows)
@@ -200,7 +200,7 @@ def test_receivers_draw_alike_behind_either_driver(pipeline, percent):
 def test_change_energy_is_the_receivers_charge(runs):
     """Energy of one data change against VDD times the integrated current of the receivers' own source."""
     for row in ROWS:
-        charges = [supplied(runs["raw"], row, percent) for percent in PERCENTS]
+        charges = [supplied(runs["extra"], row, percent) for percent in PERCENTS]
         changes = [runs["figures"][percent][f"activity_{row}"] * STAGES * MEASURED for percent in PERCENTS]
         expected = (charges[1] - charges[0]) / (changes[1] - changes[0])
         assert runs["figures"]["change"][row] == pytest.approx(expected, rel=0.03)
@@ -213,7 +213,7 @@ def driver_fj(run, row):
 
 
 def low_level(runs):
-    return values(runs["raw"], "low_rvs_10pct_v", 1)[0]
+    return values(runs["extra"], "low_rvs_10pct_v", 1)[0]
 
 
 def test_full_swing_energy_is_cv2(runs):
