@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -292,10 +293,17 @@ def test_post_without_log_fails(tmp_path, monkeypatch):
 def test_limit_of_the_review_estimate():
     """8 changes of 9.7 ns at 1.2 V: each nA of contest costs 0.09312 fJ a cycle, so a 372.48 fJ margin is 4 uA."""
     assert clock_high.contest_limit_na(372.48, 0.0, 0.0, 1.2) == pytest.approx(4000)
+
+
+def test_limit_is_the_smaller_corner_from_the_row_energies():
+    # the power bench's energies of the first receiver, as the row's text gives them
+    typical = clock_high.contest_limit_na(730.1, 1965.5, 17378.4, 1.2)
+    slow = clock_high.contest_limit_na(590.6, 998.0, 8804.0, 1.08)
+    assert typical == pytest.approx(4112, abs=1) and slow == pytest.approx(3943, abs=1)
     limits = tomllib.loads(LIMITS.read_text())
     row = next(row for row in limits["spec"] if row["name"] == "clock_high_current")
-    assert row["max"] == pytest.approx(clock_high.contest_limit_na(372.48, 0.0, 0.0, 1.2))
-    assert "372 fJ" in row["about"] and "9.7 ns" in row["about"]
+    assert row["max"] == math.floor(min(typical, slow) / 100) * 100
+    assert "730.1 fJ" in row["about"] and "9.7 ns" in row["about"]
 
 
 def test_limit_adds_the_margin_to_the_measured_contest():
