@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from bolift import cells, liberty
+from bolift import cells, liberty, margins
 
 CORNERS = (("typ_1p20V_25C", "tt, 1.2 V, 25 C"), ("slow_1p08V_125C", "ss, 1.08 V, 125 C"))
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
@@ -254,6 +254,28 @@ def clock_high_lines(figures, supplies):
     return lines + [""]
 
 
+FEEDERS = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
+OWN_MARGIN_PS = 100
+
+
+def hold_lines(name, ours, kits):
+    """Worst hold margin against each feeder and against the cell itself, at each corner."""
+    lines = ["| feeder | " + " | ".join(f"{label}: margin (ps), at D / CLK slew (ps)" for _, label in CORNERS) + " |",
+             "|---|" + "---|" * len(CORNERS)]
+    for feeder in FEEDERS + (name,):
+        cells_ = []
+        for corner, _ in CORNERS:
+            library = ours[corner] if feeder == name else kits[corner]
+            try:
+                worst = margins.worst(margins.hold_margins(ours[corner], name, [(library, feeder)]))
+            except margins.MarginError as error:
+                raise DatasheetError(str(error)) from None
+            cells_.append(f"{worst.margin_ns * 1e3:.0f}, at {worst.data_slew_ns * 1e3:.1f} / {worst.clock_slew_ns * 1e3:.1f}")
+        label = f"{name} (own)" if feeder == name else feeder
+        lines.append(f"| {label} | " + " | ".join(cells_) + " |")
+    return lines
+
+
 def flop_datasheet(name, ours, kits, figures):
     cell = cells.find(name)
     if not cell.kit_twin or cell.rated_load_ff <= 0:
@@ -270,7 +292,7 @@ def flop_datasheet(name, ours, kits, figures):
               f"The figures are read from the Liberty tables at a D and CLK slew of {SLEW_NS * 1e3:g} ps and a "
               f"load on Q of {cell.rated_load_ff:g} fF, next to {cell.kit_twin} at the same point of the kit's "
               "own Liberty. Our CLK is driven from 0.50 V to VDD, and its delay and constraint thresholds are "
-              "50% of that swing (0.85 V at 1.2 V). Setup and hold are the shortest times at which Q still "
+              "50% of VDD, as on every other pin. Setup and hold are the shortest times at which Q still "
               "takes the new value no more than 10% later than with D far from the edge. The capture energy is "
               "the mean of the internal energies of a rising and a falling Q. The clock energy is a rise and a "
               "fall of CLK that leaves Q as it is, and the data energy a rise and a fall of D with CLK low.", ""]
@@ -287,6 +309,16 @@ def flop_datasheet(name, ours, kits, figures):
     lines += comparison_table(name, cell.kit_twin, rows, values)
     lines += ["", f"Note that {cell.kit_twin} also has an asynchronous reset and a Q_N output, and that its "
               "slews are 20% to 80% times, where ours are 60% to 90% times derated by 0.5.", ""]
+
+    lines += ["## Hold against the flip-flops that feed it", "",
+              "A receiver fed straight from another flip-flop keeps its data only if its hold is shorter than the "
+              "feeder's clock to Q. The table takes, at each corner, the worst point of our hold table (worse of "
+              "capturing 1 and 0, every D and CLK slew) against the fastest clock to Q of each feeder at the same "
+              "CLK slew (lightest load, faster edge). A negative margin means that feeder breaks our hold at that "
+              "point. Our own clock to Q against our own hold is the margin of a chain of receivers, which must be "
+              f"at least {OWN_MARGIN_PS:g} ps.", ""]
+    lines += hold_lines(name, ours, kits)
+    lines.append("")
 
     lines += ["## Leakage by state", "",
               "CLK low means 0.50 V, the top of the low-level band. With CLK high and D opposite to Q, the restore "
@@ -491,7 +523,7 @@ def main(argv=None):
 
     figures = bench_figures(arguments.values)
     names = cells.built_cells()
-    twins = sorted({cells.find(name).kit_twin for name in names})
+    twins = sorted({cells.find(name).kit_twin for name in names} | set(FEEDERS))
     ours = {corner: liberty.read(f"lib/bolift_{corner}.lib") for corner, _ in CORNERS}
     kits = {corner: liberty.read(Path(pdk_root) / "ihp-sg13g2" / KIT_LIBERTY.format(corner=corner), cells=twins)
             for corner, _ in CORNERS}

@@ -26,11 +26,11 @@ The plan was given to reviewers who had no part in it, together with the require
    * - Behind a lightly loaded 4x inverter the receiver sees a lower clock level than behind bo_clkbuf_rvs_8 with a spine row (about 46 mV higher), and at a large load the level leaves the band.
      - high
      - signoff drives bo_dff_nclk's clock low at the band top (0.50 V). The noise bench drives a real spine row. RVS outputs carry a max_capacitance at which the band still holds at the slow corner, and the swing bench also runs there.
-     - signoff logic and arcs of bo_clkinv_rvs_4 with levels, the swing rows at 200 fF (the Liberty max_capacitance, 31 mV under the band top at the slow corner). The noise bench is not built yet (pending)
+     - signoff logic and arcs of bo_clkinv_rvs_4 with levels, the swing rows at 200 fF (the Liberty max_capacitance, 31 mV under the band top at the slow corner). The noise bench drives half a spine row from bo_clkinv_rvs_4 until bo_clkbuf_rvs_8 exists (pending)
    * - The power ratio does not follow at a light load. MN2's gate is a load that only the RVS cell carries, so the saving appears only when the rest of the load exceeds about twice that gate. A 16x at 20 fF plus one pin comes out at 1.02 against its own full-swing version.
      - high
      - The power bench runs at each cell's rated load against the full-swing twin and the kit's cell of the same drive. bo_clkbuf_rvs_16 is compared with sg13g2_buf_16.
-     - spec rows power_ratio and power_vs_kit at 65 fF for bo_clkinv_rvs_4 (0.70 to 0.79 at 200 and 50 MHz). The 8x and 16x cells are not built yet (pending)
+     - spec rows power_ratio and power_vs_kit at 65 fF for bo_clkinv_rvs_4 with a 16-stage shift register of receivers (0.87 to 1.00 over both corners, 200 and 50 MHz and activities 0.10 and 0.50). The 8x and 16x cells are not built yet (pending)
    * - Every receiver's clocked NMOS sits at the same gate voltage as MN2 through the low phase and conducts in subthreshold. For 32 receivers this costs about 21 fJ a cycle at 200 MHz against a saving of about 53 fJ, which a bench with one receiver and a capacitor cannot see.
      - high
      - The power bench loads the driver with the extracted netlists of real receivers at 200 MHz and 50 MHz. The receiver keeps its clocked devices out of conducting paths, and idle_current bounds the rest at 120 nA.
@@ -46,7 +46,7 @@ The plan was given to reviewers who had no part in it, together with the require
    * - A single fault entry cannot name "noise_margin or idle_current" for the receiver's PMOS-gate fault. An inverter on CLK trips near 0.55 V, so the margin may not move.
      - medium
      - The entry names spec:idle_current behind a real driver. A noise_margin entry is added only once a run shows it failing. Until then it is a listed miss.
-     - The receiver_pmos_clock fault entry on idle_current (1.5 to 3.9 uA on the patched schematic). noise_margin does not fail under that fault (0.40 V at tt and 0.28 V at ss, both above 0.1 V), so it has no entry and stands as a listed miss below
+     - The receiver_pmos_clock fault entry on idle_current (1.27 to 1.60 uA on the patched, extracted cell in signoff's faults check). noise_margin does not fail under that fault (0.40 V at tt and 0.28 V at ss, both above 0.1 V), so it has no entry and stands as a listed miss below
    * - With CNT = 00 no leg discharges fdb and the PRVS output already swings fully, so a stuck POWERMODE would pass a check made at that code.
      - medium
      - prvs_full is measured at CNT = 11, the code with the highest low level.
@@ -98,6 +98,60 @@ These cases fail or are not judged, and each one is written down here rather tha
    * - idle_current at a 0.50 V clock low level, the band top.
      - One clocked stack conducts about 525 nA at tt at that level, 4.4 times the limit. Behind bo_clkinv_rvs_4 at its max_capacitance of 200 fF the receivers draw 309 to 364 nA (printed by the noise bench, not judged). The row is judged at the rated load, as specified.
    * - Data that changes during the high phase, as in a shift register.
-     - With CLK high and D opposite to Q, the restore PMOS of the node that fell fights the clocked hold until CLK falls: 20.9 uA at tt and 9.5 uA at ss on the extracted cell (tests/test_characterise_flop.py), about 50 fJ a data change at 200 MHz. The power bench changes D in the low phase only, so power_ratio and power_vs_kit leave this out. No specification row bounds it yet.
+     - With CLK high and D opposite to Q, the restore PMOS of the node that fell fights the clocked hold until CLK falls: 17378 nA at tt and 8804 nA at ss on the extracted cell (the clock_high bench; the typical Liberty books it as 20.85 uW of leakage in those states). The pipeline power bench measures 78.8 fJ a data change at tt and 200 MHz and 235 fJ at 50 MHz. clock_high_current and system_vs_kit now bound it and stand open in signoff/pending until the repaired receiver is drawn.
    * - Clock to Q after extraction.
      - 316 ps (rise) and 344 ps (fall) at tt in the Liberty, against 176 and 208 ps on the schematic netlist, and setup grows from about 230 to 558 ps. The clocked stacks are sized by leakage. No row bounds these.
+
+Cases from pipeline use of the receiver
+---------------------------------------
+
+Simulations of the receiver as a shift register fed from kit logic found the cases below, and a second review round read the changed plan against the requirements (findings 12 to 15 of that round, and 17, found by a later simulation). The receiver study in doc/receiver.md chose a repaired receiver for them. It is not drawn yet, so several fixes below cover the present cell with a row that stands open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Hold at ss. The first receiver needs D held about 0.3 to 0.45 ns past its clock at ss (slow Liberty 0.36 ns at the fastest slews), longer than the kit flip-flops' clock to Q there, so a shift register fed from a kit-like source shifted wrongly at ss (also finding 17).
+     - high
+     - The armed receiver of the study: its hold on the schematic is at most 80 ps (tt) and 115 ps (ss), against 156 to 172 ps and 241 to 270 ps for the kit flip-flops. Not drawn yet.
+     - wrong_bits in the pipeline power bench, each row fed by sg13g2_dfrbpq_1 (0 at both corners behind every driver, first receiver), and the hold table of the datasheet (bolift/margins.py, tests/test_margins.py), which shows the first receiver's margins negative at slow slews
+   * - Contest. With CLK high and D opposite to Q the restore fights the clocked hold: 17.4 uA (tt) and 8.8 uA (ss), and a clock stopped high pays it for as long as it stays high.
+     - high
+     - Bounded, not removed (finding 12): the armed receiver's restore runs through a long PMOS on VSS, 3383 nA (tt) and 1619 nA (ss) on the schematic. The datasheet states that a gated clock must stop low and what a stop in the high phase costs.
+     - clock_high_current, max 3900 nA derived from system_vs_kit at 50 MHz and activity 0.50 (benches/clock_high.py limit, tests/test_clock_high.py); open in signoff/pending for the first receiver
+   * - Energies of a 16-stage shift register: the bolift row beats the kit row at low data activity and loses at 0.5, because each data change costs about 77 fJ against about 30 fJ.
+     - high
+     - The pipeline power bench and the row system_vs_kit. The armed receiver's energy per data change at 50 MHz is 70.1 fJ on the schematic, about 81 fJ being the break-even at tt.
+     - system_vs_kit, open in signoff/pending at 50 MHz and activity 0.50 (2.69 at tt, 1.69 at ss); tests/test_pipeline.py compares the system ratio with a hand sum of Liberty energies
+   * - The power bench changed D in the low phase only, so power_ratio and power_vs_kit never saw the contest, and "activity 0.5" was really 0.27 with data entering at stage 1 (finding 14).
+     - medium
+     - The receivers form a 16-stage shift register, preloaded so that the bolift and kit rows start alike, with fixed patterns of activity exactly 0.10 and 0.50 and D changing right after each rising edge. The bench counts the data changes in its window.
+     - the activity row (0.9 to 1.1 of the stated activity, exactly 1.0 in the last run) and tests/test_pipeline.py
+   * - report_power books the contest as leakage: 5.37 uW per bo_dff_nclk against 0.57 nW for sg13g2_dfrbp_1.
+     - medium
+     - None for the first receiver, whose Liberty is true to the cell: the contest is a steady current in the states with CLK high and D opposite to Q. The armed receiver lowers it about five times.
+     - the leakage table of the datasheet, by state
+   * - idle_current is 106 nA against its 120 nA limit at typical, little room for process and temperature.
+     - medium
+     - The armed receiver reads 96 nA (tt) and 94 nA (ss) on the schematic behind the same driver, not much more room. No fix yet.
+     - idle_current (106.2 nA at tt, 105.0 nA at ss, extracted first receiver)
+   * - CLK arcs were taken at the middle of the reduced swing while the driver's output is timed at 50% of VDD, so STA sums missed 28 to 48 ps and hold checks from kit flip-flops were optimistic (finding 13).
+     - high
+     - Every CLK arc of the characteriser is now taken at 50% of VDD, with CLK still driven low at 0.50 V. signoff's arcs check times a reduced-swing input at the middle of its swing, so its CLK items stand in signoff/pending as a tool row.
+     - tests/test_characterise_clock.py with the one-point deck tests/cases/dff_clock_to_q_tt.sp at 0.6 V, and the tool row in signoff/pending
+   * - CLK had no min_pulse_width, and the Verilog model had no timing checks.
+     - medium
+     - min_pulse_width for both CLK phases in the Liberty, the low one taken after a data change in the high phase so that it covers the restore, and $setuphold per D edge and $width per clock phase with a notifier in verilog/bolift.v.
+     - tests/test_characterise_clock.py, tests/test_verilog.py and signoff's arcs check at the fastest slew
+   * - The contest cannot be removed: with CLK on NMOS gates only, a node that fell in the high phase can only be restored by a pull-up that is already on before CLK falls, so a limit taken from a kit flip-flop could never be met (finding 12).
+     - high
+     - clock_high_current takes its limit from system_vs_kit, with the reason in the row's text, and the study bounds the contest from both sides.
+     - the receiver study's table in doc/receiver.md
+   * - The CI budget left out the pipeline benches, which could take the run past 60 minutes on 2 cores (finding 15).
+     - medium
+     - The power rows share two runs per corner (200 and 50 MHz), preload instead of shifting data in, and use three settling cycles. A whole CI run pinned to 2 cores is recorded in doc/ci_budget.md.
+     - doc/ci_budget.md

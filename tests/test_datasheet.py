@@ -220,3 +220,23 @@ def test_power_run_missing_at_one_clock_fails(tmp_path):
 def test_power_run_with_one_activity_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="expected 2 values, found 1"):
         datasheet.power_lines(power_csv(tmp_path, single="typ_1p20V_25C mhz=200"))
+
+
+# hold against the feeding flip-flops
+
+def test_hold_lines_give_the_worst_margin_of_each_feeder(monkeypatch):
+    library = liberty.read(CASES / "margins_small.lib")
+    monkeypatch.setattr(datasheet, "FEEDERS", ("feeder_fast", "feeder_slow"))
+    both = {corner: library for corner, _ in datasheet.CORNERS}
+    lines = datasheet.hold_lines("rx", both, both)
+    assert lines[2].startswith("| feeder_fast | 1, at 500.0 / 50.0 | 1, at 500.0 / 50.0 |")
+    assert lines[3].startswith("| feeder_slow | 170, at 500.0 / 50.0 |")
+    assert lines[4].startswith("| rx (own) | 170, at 500.0 / 50.0 |")
+
+
+def test_hold_lines_without_a_hold_table_fail(monkeypatch):
+    library = liberty.read(CASES / "margins_small.lib")
+    monkeypatch.setattr(datasheet, "FEEDERS", ("feeder_fast",))
+    both = {corner: library for corner, _ in datasheet.CORNERS}
+    with pytest.raises(datasheet.DatasheetError, match="hold_rising"):
+        datasheet.hold_lines("no_hold", both, both)

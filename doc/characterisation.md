@@ -115,7 +115,7 @@ The energy comes from the same runs as the delays, so it too is taken after the 
 
 The RVS cell's rise delay turns negative at slow input slews and light loads (down to −0.19 ns at 2.5 ns and 2 fF, typical corner). Y starts its rise from the low level, about 0.2 V under the 50% point, and it gets there while a slow input is still above 50%. The fall_power of both cells is negative at fast input slews, because a rising A pushes charge back into VDD through the gate of MP and the wiring between A and VDD. The rise_power carries the same charge the other way, so the sum of the two is the energy of a cycle.
 
-Setup and hold of bo_dff_nclk are long next to its clock-to-Q delay (542 ps against 327 ps at the fastest slews, typical corner), because its restore devices are weak. At slow clock slews setup turns negative and hold grows (−0.73 ns and 1.91 ns at a CLK slew of 2.5 ns and the fastest D slew, typical corner), because CLK passes 0.6 V a seventh of the way along its ramp, long before the cell samples. The state with CLK high and D opposite to Q draws 20.9 uA (typical) for as long as it lasts, because the restore device of the node that fell at the last edge fights the clocked hold. The leakage tables show it as that state's leakage_power.
+Setup and hold of bo_dff_nclk are long next to its clock-to-Q delay (542 ps against 327 ps at the fastest slews, typical corner), because its restore devices are weak. At slow clock slews setup turns negative and hold grows (−0.73 ns and 1.91 ns at a CLK slew of 2.5 ns and the fastest D slew, typical corner), because CLK passes 0.6 V a seventh of the way along its ramp, long before the cell samples. The state with CLK high and D opposite to Q draws 17.4 uA (typical, 20.85 uW at 1.2 V) for as long as it lasts, because the restore device of the node that fell at the last edge fights the clocked hold. The leakage tables show it as that state's leakage_power.
 
 ## Run time
 

@@ -149,6 +149,55 @@ runs both corners at once (one ngspice thread each, about a minute and a half of
 | data glitch during the low phase | 126 to 130 nA at ss on the schematic and up to 1764 nA at ss after extraction, where a short glitch leaves a node half restored (noise bench, reported only). A stronger restore PMOS would finish the restore but would lose the high-phase contest less clearly, and this is not studied yet |
 | margin at the rated load | every case holds at the top of the search, so the noise bench gives a lower bound there |
 | clock to Q | 231 to 257 ps at tt on the schematic into 5 fF, and 316 ps (rise) and 344 ps (fall) at the fastest clock slew into 1 fF in the typical Liberty of the extracted cell. The clocked stack is sized by leakage, and its on current (61 uA at tt) sets the fall of SB |
-| contest in the high phase | when D turns opposite to Q during the high phase, the restore PMOS fights the clocked hold until CLK falls. The characteriser's hand check (tests/test_characterise_flop.py) measures 20.9 uA at tt and 9.5 uA at ss on the extracted cell, about 50 fJ for each such data change at 200 MHz, close to a whole spine row's clock saving. The power bench changes D only in the low phase, where no contest happens, so its ratios leave this out. It is the same behind an RVS and a full-swing driver, but it makes the receiver a poor choice where data changes soon after the rising edge, as in a shift register |
+| contest in the high phase | when D turns opposite to Q during the high phase, the restore PMOS fights the clocked hold until CLK falls. The clock_high bench measures 17378 nA at tt and 8804 nA at ss on the extracted cell (the typical Liberty books it as 20.85 uW of leakage in those states, which is the same current at 1.2 V). The pipeline power bench, whose D changes right after every rising edge, measures 78.8 fJ for each data change at tt and 200 MHz and 235 fJ at 50 MHz, against 31 fJ for sg13g2_dfrbpq_1, so system_vs_kit misses at 50 MHz. The study below chooses a repair |
+| pipeline use | see the study below: the first receiver's hold at ss is longer than a kit flip-flop's clock to Q, and its contest costs more than a kit flip-flop's data energy at 50 MHz. The repaired receiver is not drawn yet |
 | noise bench load | the row carries eight real receivers and the rest of the load as wire, not all sixteen of half a spine row, to keep the bench near a minute of CPU per corner |
 | variation | no Monte Carlo, and no corner other than tt and ss at 125 C |
+
+## The receiver as a pipeline stage
+
+In a synchronous design D comes from another flip-flop's Q right after the rising edge, so the receiver must take data from kit logic with no delay cells and must not fight its own hold for the rest of the high phase. The first receiver does neither well. Its slow Liberty asks for a hold of 0.36 ns at the fastest slews, longer than the 0.24 to 0.27 ns clock to Q of sg13g2_dfrbpq_1 and sg13g2_dfrbp_1 there, and its restore PMOS draws 17.4 uA at tt whenever CLK is high and D differs from Q.
+
+The contest cannot simply be removed. With CLK on NMOS gates only, a node that the clocked stack pulled down in the high phase can only be restored by a pull-up that is already on before CLK falls, because a clocked NMOS that turns off pulls nothing up. Some contest is therefore the price of a static receiver that captures pipeline data. It must be weak enough that the clocked row still beats the kit's clocking (system_vs_kit), and strong enough to restore the node within the low phase at the slow corner.
+
+### Candidates
+
+We compared three receivers on the schematic at both corners. The table is from `python3 benches/receiver/compare.py` (benches/receiver/candidates.py holds the device tables). Clock to Q, setup, hold, the shortest low phase and the energy per data change use an ideal clock from 0.50 V to VDD with 100 ps ramps, timed at 50% of VDD, Q into 5 fF, with eight bisection steps. The energy per data change is the supply energy of a receiver whose D turns 0.3 ns after every rising edge, less that of one with still D, over six cycles. The clock-high current, the idle currents and the noise margin are the project's own clock_high and noise benches run by `signoff sim --schematic` with each candidate as the receiver.
+
+| candidate | what changes |
+|---|---|
+| stacked | the first receiver: four-high evaluate path (two clocked devices, D, and the other node), restore PMOS 0.15/0.3 um on the data |
+| weak | the same with the restore PMOS lengthened to 0.15/1.5 um |
+| armed | a three-high path whose third device is gated by a NOR of the inverted data and the other side's sense output, so the path locks as soon as the other sense inverter flips. The restore is a 0.15/0.13 um PMOS on the data under a 0.15/1.5 um PMOS whose gate sits on VSS, so the long device bounds the contest and its inverted channel hands its charge to the node when the data turns in the low phase |
+
+| figure | stacked tt | stacked ss | weak tt | weak ss | armed tt | armed ss |
+|---|---|---|---|---|---|---|
+| energy per data change, 200 MHz (fJ) | 70.1 | 38.9 | 36.0 | 23.5 | 34.7 | 23.1 |
+| energy per data change, 50 MHz (fJ) | 231.4 | 114.1 | 75.0 | 42.2 | 70.1 | 40.1 |
+| current with CLK high for 1 us, D0Q0 / D1Q0 / D1Q1 / D0Q1 (nA) | 0 / 17378 / 0 / 17378 | 1 / 8804 / 1 / 8804 | 0 / 3797 / 0 / 3797 | 1 / 1836 / 1836 / 1 | 0 / 3383 / 0 / 3383 | 1 / 1619 / 1 / 1618 |
+| shortest low phase, capturing 1 / 0 (ps) | 131 / 119 | 223 / 200 | 764 / 649 | 1525 / 1271 | 603 / 453 | 1191 / 880 |
+| idle current at 65 fF, D0Q0 / D1Q0 / D1Q1 / D0Q1 (nA) | 2 / 91 / 3 / 92 | 3 / 106 / 4 / 107 | 2 / 100 / 3 / 107 | 4 / 527 / 4 / 190 | 3 / 46 / 3 / 96 | 5 / 94 / 5 / 75 |
+| idle current at 200 fF, same states (nA) | 5 / 309 / 5 / 314 | 7 / 356 / 7 / 364 | 5 / 357 / 6 / 353 | 8 / 4366 / 8 / 4612 | 5 / 327 / 6 / 331 | 9 / 5848 / 9 / 650 |
+| clock to Q, rise / fall (ps) | 247 / 280 | 370 / 423 | 247 / 280 | 371 / 424 | 237 / 228 | 370 / 341 |
+| setup, capturing 1 / 0 (ps) | 138 / 83 | 247 / 159 | 794 / 597 | 1581 / 1220 | 433 / 258 | 903 / 575 |
+| hold, capturing 1 / 0 (ps) | 136 / 122 | 192 / 171 | 101 / 80 | over range / 136 | 59 / 80 | 80 / 115 |
+| noise margin, smallest (V) | 0.421 | 0.536 | 0.596 | 0.000 | 0.498 | 0.395 |
+
+Lengthening the restore alone bounds the contest but breaks the weak candidate at ss. Its restore does not finish inside a 2.5 ns low phase behind a real driver, so the noise bench reads a wrong state with no disturbance at all (margin 0) and the hold search fails over its whole range. The armed candidate keeps the contest at the same bound, restores about 0.3 ns sooner at ss, and has the shortest hold and clock to Q of the three. We chose it.
+
+The schematic figures are not the cell's figures. The first receiver's layout put about 4 fF of wire on each of its two evaluate nodes, which roughly doubled its hold and clock to Q after extraction, so the armed receiver's layout must keep those nodes short. A second study run (a schematic with 0.7 to 1.5 fF of wire on the inner nodes, not committed) showed the armed receiver's hold at ss moving from 80 to 143 ps, still well under the kit flip-flops' clock to Q.
+
+### Choice and its cost
+
+| item | armed receiver on the schematic | bound |
+|---|---|---|
+| clock-high current | 3383 nA (tt), 1619 nA (ss) | 3900 nA, from system_vs_kit at 50 MHz and activity 0.50 |
+| energy per data change at 50 MHz | 70.1 fJ (tt) | about 81 fJ keeps system_vs_kit at or under 1.0 at tt with today's row energies |
+| hold against the kit's clock to Q | up to 80 ps (tt) and 115 ps (ss), against 156 to 172 ps (tt) and 241 to 270 ps (ss) for sg13g2_dfrbpq_1 and sg13g2_dfrbp_1 at the fastest slews in the kit's Liberty | shorter |
+| own clock to Q over own hold | at least 148 ps (tt) and 226 ps (ss) | 100 ps |
+| setup | up to 0.43 ns (tt) and 0.90 ns (ss), 18% of a 200 MHz cycle at ss | |
+| shortest low phase | up to 0.60 ns (tt) and 1.19 ns (ss) | the 2.5 ns low phase of a 200 MHz clock |
+
+The restore stays slow at ss, so the receiver behind a driver loaded to its max_capacitance of 200 fF leaves the low phase with the restore unfinished at ss (the 5848 nA idle figure above), and its min_pulse_width low will be about 1.2 ns there. The cell has 36 devices against 28 in the first receiver, so it will be larger than the first receiver and than sg13g2_dfrbpq_1.
+
+The armed receiver is not drawn yet. Its schematic and layout are in progress (the layout generator's channel planner does not yet find a routing of its 36 devices in one row), so the library still ships the first receiver, and system_vs_kit and clock_high_current stand open in signoff/pending with the first receiver's figures.

@@ -31,13 +31,21 @@ Source: lib/bolift_typ_1p20V_25C.lib and lib/bolift_slow_1p08V_125C.lib, written
 
 ## Energy per cycle
 
-The power bench drives each cell from an identical full-swing inverter into a row of the rated load, 16 bo_dff_nclk clock pins and the rest as wire. Their data turns in the low phase, every other cycle for half of the receivers and every tenth cycle for the others, so some receivers hold D opposite to Q for part of a low phase. The bench integrates the charge from the inverter's and the receivers' VDD over ten cycles after three cycles of settling.
+The power bench drives each cell from an identical full-swing inverter into a row of the rated load, 16 bo_dff_nclk wired as a shift register and the rest as wire. A kit flip-flop feeds the first stage, so the data turns just after each rising edge, as in any pipeline, at an activity of 0.10 or 0.50. Every row starts from the same preloaded state. The bench integrates the charge from the inverter's and the flip-flops' VDD over ten cycles after three cycles of settling. The kit row replaces the receivers by sg13g2_dfrbpq_1 behind sg13g2_inv_4, with the same data and wire.
 
-| ratio | clock | tt, 1.2 V, 25 C | ss, 1.08 V, 125 C |
-|---|---|---|---|
-| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 200 MHz | 0.909 | 0.887 |
-| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 50 MHz | 0.935 | 0.904 |
-| bo_clkinv_rvs_4 over sg13g2_inv_4 | 200 MHz | 0.908 | 0.886 |
-| bo_clkinv_rvs_4 over sg13g2_inv_4 | 50 MHz | 0.934 | 0.903 |
+| ratio | clock | activity | tt, 1.2 V, 25 C | ss, 1.08 V, 125 C |
+|---|---|---|---|---|
+| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 200 MHz | 0.10 | 0.904 | 0.871 |
+| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 200 MHz | 0.50 | 0.988 | 0.984 |
+| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 50 MHz | 0.10 | 0.966 | 0.947 |
+| bo_clkinv_rvs_4 over bo_clkinv_fvs_4 | 50 MHz | 0.50 | 1.000 | 0.998 |
+| bo_clkinv_rvs_4 over sg13g2_inv_4 | 200 MHz | 0.10 | 0.904 | 0.870 |
+| bo_clkinv_rvs_4 over sg13g2_inv_4 | 200 MHz | 0.50 | 0.988 | 0.983 |
+| bo_clkinv_rvs_4 over sg13g2_inv_4 | 50 MHz | 0.10 | 0.966 | 0.946 |
+| bo_clkinv_rvs_4 over sg13g2_inv_4 | 50 MHz | 0.50 | 0.999 | 0.998 |
+| bo_clkinv_rvs_4 row over the kit row | 200 MHz | 0.10 | 0.386 | 0.311 |
+| bo_clkinv_rvs_4 row over the kit row | 200 MHz | 0.50 | 0.972 | 0.719 |
+| bo_clkinv_rvs_4 row over the kit row | 50 MHz | 0.10 | 0.869 | 0.587 |
+| bo_clkinv_rvs_4 row over the kit row | 50 MHz | 0.50 | 2.692 | 1.690 |
 
 Source: the swing and power benches (benches/swing.sp, benches/power.sp) as run by `signoff run signoff/bolift.toml` on the extracted netlists, read from its spec/values.csv.

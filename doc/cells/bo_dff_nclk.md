@@ -15,27 +15,37 @@ bo_dff_nclk is the receiver flip-flop of the reduced-swing clock. It stores D on
 
 ## Timing and energy
 
-The figures are read from the Liberty tables at a D and CLK slew of 96.6 ps and a load on Q of 10 fF, next to sg13g2_dfrbp_1 at the same point of the kit's own Liberty. Our CLK is driven from 0.50 V to VDD, and its delay and constraint thresholds are 50% of that swing (0.85 V at 1.2 V). Setup and hold are the shortest times at which Q still takes the new value no more than 10% later than with D far from the edge. The capture energy is the mean of the internal energies of a rising and a falling Q. The clock energy is a rise and a fall of CLK that leaves Q as it is, and the data energy a rise and a fall of D with CLK low.
+The figures are read from the Liberty tables at a D and CLK slew of 96.6 ps and a load on Q of 10 fF, next to sg13g2_dfrbp_1 at the same point of the kit's own Liberty. Our CLK is driven from 0.50 V to VDD, and its delay and constraint thresholds are 50% of VDD, as on every other pin. Setup and hold are the shortest times at which Q still takes the new value no more than 10% later than with D far from the edge. The capture energy is the mean of the internal energies of a rising and a falling Q. The clock energy is a rise and a fall of CLK that leaves Q as it is, and the data energy a rise and a fall of D with CLK low.
 
 | figure | bo_dff_nclk (tt, 1.2 V, 25 C) | sg13g2_dfrbp_1 (tt, 1.2 V, 25 C) | bo_dff_nclk (ss, 1.08 V, 125 C) | sg13g2_dfrbp_1 (ss, 1.08 V, 125 C) |
 |---|---|---|---|---|
-| clock to Q rise (ps) | 384.4 | 251.4 | 622.1 | 374.3 |
-| clock to Q fall (ps) | 418.3 | 230.8 | 674.3 | 347.7 |
+| clock to Q rise (ps) | 441.9 | 251.4 | 691.5 | 374.3 |
+| clock to Q fall (ps) | 475.8 | 230.8 | 743.7 | 347.7 |
 | Q rise slew (ps) | 125.2 | 53.5 | 191.7 | 82.8 |
 | Q fall slew (ps) | 95.3 | 41.3 | 154.6 | 67.4 |
-| setup, D rising (ps) | 584.6 | 125.8 | 1027.1 | 205.2 |
-| setup, D falling (ps) | 442.8 | 123.2 | 771.2 | 191.3 |
-| hold, D rising (ps) | 189.1 | -68.8 | 307.2 | -109.0 |
-| hold, D falling (ps) | 259.7 | -40.8 | 403.1 | -55.3 |
+| setup, D rising (ps) | 511.5 | 125.8 | 938.3 | 205.2 |
+| setup, D falling (ps) | 371.2 | 123.2 | 680.2 | 191.3 |
+| hold, D rising (ps) | 244.7 | -68.8 | 374.5 | -109.0 |
+| hold, D falling (ps) | 316.1 | -40.8 | 470.9 | -55.3 |
 | CLK capacitance (fF) | 2.17 | 2.80 | 2.11 | 2.61 |
 | D capacitance (fF) | 2.99 | 1.55 | 2.90 | 1.46 |
 | capture energy (fJ) | 21.35 | 36.84 | 16.82 | 29.37 |
 | clock energy (fJ) | 0.049 | 26.513 | 0.051 | 20.378 |
-| data energy (fJ) | 14.78 | 6.40 | 11.86 | 5.27 |
+| data energy (fJ) | 14.78 | 6.40 | 11.89 | 5.27 |
 | largest leakage (nW) | 20854.100 | 0.652 | 9508.370 | 3.177 |
 | area (um2) | 47.17 | 52.62 | 47.17 | 52.62 |
 
 Note that sg13g2_dfrbp_1 also has an asynchronous reset and a Q_N output, and that its slews are 20% to 80% times, where ours are 60% to 90% times derated by 0.5.
+
+## Hold against the flip-flops that feed it
+
+A receiver fed straight from another flip-flop keeps its data only if its hold is shorter than the feeder's clock to Q. The table takes, at each corner, the worst point of our hold table (worse of capturing 1 and 0, every D and CLK slew) against the fastest clock to Q of each feeder at the same CLK slew (lightest load, faster edge). A negative margin means that feeder breaks our hold at that point. Our own clock to Q against our own hold is the margin of a chain of receivers, which must be at least 100 ps.
+
+| feeder | tt, 1.2 V, 25 C: margin (ps), at D / CLK slew (ps) | ss, 1.08 V, 125 C: margin (ps), at D / CLK slew (ps) |
+|---|---|---|
+| sg13g2_dfrbpq_1 | -2062, at 2507.4 / 2507.4 | -2357, at 2507.4 / 2507.4 |
+| sg13g2_dfrbp_1 | -2041, at 2507.4 / 2507.4 | -2325, at 2507.4 / 2507.4 |
+| bo_dff_nclk (own) | -1055, at 2507.4 / 18.6 | -992, at 2507.4 / 18.6 |
 
 ## Leakage by state
 
@@ -61,4 +71,15 @@ The noise bench (benches/noise.sp) drives the clock pin from a real RVS driver, 
 | noise margin, smallest (V) | 0.628 | 0.602 |
 | low-phase supply current, largest (nA) | 106.2 | 105.0 |
 
-Source: lib/bolift_typ_1p20V_25C.lib and lib/bolift_slow_1p08V_125C.lib, written by `python3 -m bolift.characterise` on the netlist of `signoff extract`, the kit's sg13g2_stdcell Liberty of the same corners, and the noise bench as run by `signoff run signoff/bolift.toml`, read from its spec/values.csv.
+## Clock stopped high
+
+A gated clock must stop low at the receivers. With CLK high and D opposite to Q, the restore device of the node that fell at the last edge fights the clocked hold for as long as CLK stays high, so a clock stopped in its high phase costs the current below in every receiver whose D differs from its Q.
+
+The clock_high bench (benches/clock_high.sp) drives the clock pin from bo_clkinv_rvs_4 into its rated load, lets each receiver capture its Q, turns D 1 ns after the edge where the state asks for it, and holds CLK high for 1 us. The current is the mean supply current over the last 100 ns, the worst of the four combinations of D and Q, and the energy is that current at VDD for 1 us.
+
+| figure | tt, 1.2 V, 25 C | ss, 1.08 V, 125 C |
+|---|---|---|
+| supply current with CLK high, largest (nA) | 17378 | 8804 |
+| energy per us with CLK high (pJ) | 20.85 | 9.51 |
+
+Source: lib/bolift_typ_1p20V_25C.lib and lib/bolift_slow_1p08V_125C.lib, written by `python3 -m bolift.characterise` on the netlist of `signoff extract`, the kit's sg13g2_stdcell Liberty of the same corners, and the noise and clock_high benches as run by `signoff run signoff/bolift.toml`, read from its spec/values.csv.
