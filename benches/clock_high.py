@@ -3,9 +3,11 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bolift.figures import read as read_printed  # noqa: E402
 
 # state: the Q that the receiver stores at the edge
 STATES = {"d0q0": 0, "d1q0": 0, "d1q1": 1, "d0q1": 1}
@@ -16,9 +18,6 @@ MHZ = 50
 LATE_NS = 0.3
 CHANGES = 8
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
-ASSIGNMENT = re.compile(r"^\s*[A-Za-z_]\w*\s*=")
 
 
 class ClockHighError(Exception):
@@ -29,18 +28,7 @@ class ClockHighError(Exception):
 
 def read_log(text, source):
     """Every 'name = number' line as {name: [values]}; an error, a failed measure or a garbled figure raises."""
-    figures = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
-        lowered = stripped.lower()
-        if "failed" in lowered or lowered.startswith(("error", "fatal")) or "no such vector" in lowered:
-            raise ClockHighError(f"{source}: line {number}: {stripped}")
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match[1].lower(), []).append(float(match[2]))
-        elif ASSIGNMENT.match(line):
-            raise ClockHighError(f"{source}: line {number}: not a number: {stripped}")
-    return figures
+    return read_printed(text, source, ClockHighError)
 
 
 def value(figures, name):

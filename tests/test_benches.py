@@ -9,6 +9,8 @@ from pathlib import Path
 import pytest
 
 from bolift import cells, liberty
+from bolift.figures import NUMBER
+from bolift.figures import read as read_printed
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -23,8 +25,6 @@ VDD = 1.2
 FOOT_WIDTH, FOOT_LENGTH = 0.74e-6, 0.13e-6
 RUN_LIMIT_S = 600
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 
 
 class BenchError(Exception):
@@ -35,19 +35,10 @@ class BenchError(Exception):
 
 def read_figures(log, source):
     """Every 'name = number' line of a log as {name: [values]}; any error or failed measure raises."""
-    figures = {}
-    for number, line in enumerate(log.splitlines(), start=1):
-        text = line.strip()
-        if "failed" in text.lower() or text.lower().startswith(("error", "fatal")) or "no such vector" in text:
-            raise BenchError(f"{source}: line {number}: {text}")
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match[1].lower(), []).append(float(match[2]))
-        elif re.match(r"^\s*[A-Za-z_]\w*\s*=", line):
-            raise BenchError(f"{source}: line {number}: not a number: {text}")
-    if not figures:
+    found = read_printed(log, source, BenchError)
+    if not found:
         raise BenchError(f"{source}: no figures in the log")
-    return figures
+    return found
 
 
 def figure(figures, name, count=1):

@@ -4,7 +4,6 @@
 import argparse
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -15,7 +14,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
 import candidates  # noqa: E402
+from bolift.figures import read as read_printed  # noqa: E402
 
 CORNERS = {"tt": ("typ_1p20V_25C", 1.2, 25), "ss": ("slow_1p08V_125C", 1.08, 125)}
 TIMEOUT_S = 900
@@ -28,8 +29,6 @@ DATA_EDGE = 40e-12
 LOAD = "5f"
 LATE = 0.3e-9
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 
 
 class CompareError(Exception):
@@ -38,20 +37,11 @@ class CompareError(Exception):
 
 def read_figures(log, source):
     """'name = number' lines as {name: value}; errors, failed measures and repeats raise."""
-    figures = {}
-    for number, line in enumerate(log.splitlines(), start=1):
-        text = line.strip().lower()
-        if "failed" in text or text.startswith(("error", "fatal")) or "no such vector" in text:
-            raise CompareError(f"{source}: line {number}: {line.strip()}")
-        match = FIGURE.match(line)
-        if match:
-            name = match[1].lower()
-            if name in figures:
-                raise CompareError(f"{source}: line {number}: {name} printed twice")
-            figures[name] = float(match[2])
-        elif re.match(r"^\s*[A-Za-z_]\w*\s*=", line):
-            raise CompareError(f"{source}: line {number}: not a number: {line.strip()}")
-    return figures
+    found = read_printed(log, source, CompareError)
+    repeated = sorted(name for name, values in found.items() if len(values) > 1)
+    if repeated:
+        raise CompareError(f"{source}: {', '.join(repeated)} printed twice")
+    return {name: values[0] for name, values in found.items()}
 
 
 def need(figures, names, source):
@@ -269,12 +259,7 @@ def bench_figures(copy, bench, corner):
     # a missed row also exits non-zero, and its figures are what the study wants
     if not log.is_file() or "Not a sign-off" not in result.stdout:
         raise CompareError(f"signoff sim {bench} at {corner} failed: {result.stdout[-800:]}{result.stderr[-800:]}")
-    figures = {}
-    for number, line in enumerate(log.read_text().splitlines(), start=1):
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match[1].lower(), []).append(float(match[2]))
-    return figures
+    return read_printed(log.read_text(), str(log), CompareError)
 
 
 # one candidate at one corner
