@@ -105,7 +105,7 @@ These cases fail or are not judged, and each one is written down here rather tha
 Cases from pipeline use of the receiver
 ---------------------------------------
 
-Simulations of the receiver as a shift register fed from kit logic found the cases below, and a second review round read the changed plan against the requirements (findings 12 to 15 of that round, and 17, found by a later simulation). The receiver study in doc/receiver.md chose a repaired receiver for them. It is not drawn yet, so several fixes below cover the present cell with a row that stands open in signoff/pending.
+Simulations of the receiver as a shift register fed from kit logic found the cases below, and a second review round read the changed plan against the requirements (findings 12 to 15 of that round, and 17, found by a later simulation). The receiver study in doc/receiver.md chose a repaired receiver for them. It is not in the library yet (its first drawing failed setup at ss after extraction, see doc/receiver.md), so several fixes below cover the present cell with a row that stands open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ Simulations of the receiver as a shift register fed from kit logic found the cas
      - Covered by
    * - Hold at ss. The first receiver needs D held about 0.3 to 0.45 ns past its clock at ss (slow Liberty 0.36 ns at the fastest slews), longer than the kit flip-flops' clock to Q there, so a shift register fed from a kit-like source shifted wrongly at ss (also finding 17).
      - high
-     - The armed receiver of the study: its hold on the schematic is at most 80 ps (tt) and 115 ps (ss), against 156 to 172 ps and 241 to 270 ps for the kit flip-flops. Not drawn yet.
+     - The armed receiver of the study: its hold on the schematic is at most 80 ps (tt) and 115 ps (ss), against 156 to 172 ps and 241 to 270 ps for the kit flip-flops. Not in the library yet.
      - wrong_bits in the pipeline power bench, each row fed by sg13g2_dfrbpq_1 (0 at both corners behind every driver, first receiver), and the hold table of the datasheet (bolift/margins.py, tests/test_margins.py), which shows the first receiver's margins negative at slow slews
    * - Contest. With CLK high and D opposite to Q the restore fights the clocked hold: 17.4 uA (tt) and 8.8 uA (ss), and a clock stopped high pays it for as long as it stays high.
      - high

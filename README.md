@@ -18,7 +18,7 @@ The remaining cells of releases 0.1 and 0.2 (bo_clkbuf_rvs_8, bo_tap_dh, bo_clkb
 
 Each built cell has a datasheet in doc/cells/ with its timing and energy next to the kit's counterpart. At 200 MHz and its rated load of 65 fF, bo_clkinv_rvs_4 ends its low phase at 0.40 V. Its fall is slow because the series foot has little overdrive near the 50% point (258 ps at tt against 91 ps for sg13g2_inv_4), and its rise is faster than the kit's because it starts from the low level. Behind it, a 16-stage shift register of bo_dff_nclk with 30 fF of wire takes 0.87 to 0.90 of the energy per cycle that it takes behind bo_clkinv_fvs_4 at a data activity of 0.10 and 200 MHz, and 0.98 to 1.00 at an activity of 0.50, where the receivers' own energy dominates (the power_ratio figures of `signoff run signoff/bolift.toml` at both corners). The same row takes 0.31 to 0.39 of the energy of sg13g2_inv_4 with 16 sg13g2_dfrbpq_1 at an activity of 0.10 and 200 MHz, but 2.69 (tt) and 1.69 (ss) at an activity of 0.50 and 50 MHz (system_vs_kit), because the first receiver's restore device fights its clocked hold for the whole high phase after each data change.
 
-bo_dff_nclk is the receiver. Its clock drives four NMOS gates in two stacks and nothing else, so a reduced-swing clock leaves no PMOS half on. doc/receiver.md describes it, with its low-phase current in each state, its noise margin and its open risks. The study runs behind that note are `python3 benches/receiver/run.py` and, for the repaired receiver chosen there for pipeline use, `python3 benches/receiver/compare.py`. That repaired receiver is not drawn yet, so the library still ships the first one, whose high-phase contest and hold stand open in signoff/pending.
+bo_dff_nclk is the receiver. Its clock drives four NMOS gates in two stacks and nothing else, so a reduced-swing clock leaves no PMOS half on. doc/receiver.md describes it, with its low-phase current in each state, its noise margin and its open risks. The study runs behind that note are `python3 benches/receiver/run.py` and, for the repaired receiver chosen there for pipeline use, `python3 benches/receiver/compare.py`. That repaired receiver is not in the library yet (its first drawing fails setup at ss after extraction), so the library still ships the first one, whose high-phase contest and hold stand open in signoff/pending.
 
 ## Set-up
 

@@ -150,7 +150,7 @@ runs both corners at once (one ngspice thread each, about a minute and a half of
 | margin at the rated load | every case holds at the top of the search, so the noise bench gives a lower bound there |
 | clock to Q | 231 to 257 ps at tt on the schematic into 5 fF, and 316 ps (rise) and 344 ps (fall) at the fastest clock slew into 1 fF in the typical Liberty of the extracted cell. The clocked stack is sized by leakage, and its on current (61 uA at tt) sets the fall of SB |
 | contest in the high phase | when D turns opposite to Q during the high phase, the restore PMOS fights the clocked hold until CLK falls. The clock_high bench measures 17378 nA at tt and 8804 nA at ss on the extracted cell (the typical Liberty books it as 20.85 uW of leakage in those states, which is the same current at 1.2 V). The pipeline power bench, whose D changes right after every rising edge, measures 78.8 fJ for each data change at tt and 200 MHz and 235 fJ at 50 MHz, against 31 fJ for sg13g2_dfrbpq_1, so system_vs_kit misses at 50 MHz. The study below chooses a repair |
-| pipeline use | see the study below: the first receiver's hold at ss is longer than a kit flip-flop's clock to Q, and its contest costs more than a kit flip-flop's data energy at 50 MHz. The repaired receiver is not drawn yet |
+| pipeline use | see the study below: the first receiver's hold at ss is longer than a kit flip-flop's clock to Q, and its contest costs more than a kit flip-flop's data energy at 50 MHz. The repaired receiver is not in the library yet |
 | noise bench load | the row carries eight real receivers and the rest of the load as wire, not all sixteen of half a spine row, to keep the bench near a minute of CPU per corner |
 | variation | no Monte Carlo, and no corner other than tt and ss at 125 C |
 
@@ -200,4 +200,4 @@ The schematic figures are not the cell's figures. The first receiver's layout pu
 
 The restore stays slow at ss, so the receiver behind a driver loaded to its max_capacitance of 200 fF leaves the low phase with the restore unfinished at ss (the 5848 nA idle figure above), and its min_pulse_width low will be about 1.2 ns there. The cell has 36 devices against 28 in the first receiver, so it will be larger than the first receiver and than sg13g2_dfrbpq_1.
 
-The armed receiver is not drawn yet. Its schematic and layout are in progress (the layout generator's channel planner does not yet find a routing of its 36 devices in one row), so the library still ships the first receiver, and system_vs_kit and clock_high_current stand open in signoff/pending with the first receiver's figures.
+The armed receiver is not in the library yet. A first drawing of it (36 devices in one row of 37 sites, 17.76 um wide, clean in the kit's DRC and LVS, with MESB, MERB, MSET and MRST narrowed to 0.3 um so that the channel could be wired, and D carried on Metal3) was extracted and tried with the harness of the study at both corners. Its long channel wires put 5.9 fF on SBN, 5.2 fF on RBN, 3.0 fF on RB and 2.4 fF on SB, and the restore then no longer finishes in time at ss. With CLK low at the band top (0.50 V) the extracted cell needs a setup of 1.9 ns to capture a 1 at ss and more than 2.3 ns to capture a 0, against 0.9 ns and 0.6 ns on the schematic, so the characteriser's capture after a 2.5 ns low step fails at ss and the cell cannot replace the first receiver. The next drawing must keep SBN, RBN, SB and RB short before anything else, and the sense inverters may need more drive for the wire they carry. Until then the library ships the first receiver, and system_vs_kit and clock_high_current stand open in signoff/pending with its figures.
