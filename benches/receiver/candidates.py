@@ -58,10 +58,10 @@ def armed(reservoir_length=1.5):
             (f"MK{node}", PMOS, node, f"{node}N", "VDD", 0.15, 0.5),
             (f"MPI{node}", PMOS, f"{node}N", node, "VDD", 0.15, 0.13),
             (f"MNI{node}", NMOS, f"{node}N", node, "VSS", 0.25, 0.13),
-            (f"MPA{node}1", PMOS, f"{arm}X", inverted, "VDD", 0.2, 0.13),
-            (f"MPA{node}2", PMOS, arm, f"{other}N", f"{arm}X", 0.2, 0.13),
-            (f"MNA{node}1", NMOS, arm, inverted, "VSS", 0.15, 0.13),
-            (f"MNA{node}2", NMOS, arm, f"{other}N", "VSS", 0.15, 0.13),
+            (f"MPA{node[0]}1", PMOS, f"{arm}X", inverted, "VDD", 0.2, 0.13),
+            (f"MPA{node[0]}2", PMOS, arm, f"{other}N", f"{arm}X", 0.2, 0.13),
+            (f"MNA{node[0]}1", NMOS, arm, inverted, "VSS", 0.15, 0.13),
+            (f"MNA{node[0]}2", NMOS, arm, f"{other}N", "VSS", 0.15, 0.13),
         ]
     return tuple(devices + list(OUTPUT))
 

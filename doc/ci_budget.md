@@ -7,7 +7,7 @@ CI must end within 60 minutes on a machine that may have only 2 cores, and we ai
 | foundation | bo_clkinv_rvs_4, bo_clkinv_fvs_4 | none | 43 s | 58 s | unit tests 17 s, signoff run about 20 s (drc and abutment 8 s each) |
 | characterisation | the same two | swing, power, one planted fault | 82 s | 119 s | characterisation 15 s (25 s on 2 cores), unit tests 26 s, signoff run 37 s with the fault at 18 s and spec at 12 s |
 | receiver | the same two and bo_dff_nclk | swing, power with 16 real receivers, noise, two planted faults | 9 min 5 s | 14 min 49 s | characterisation 71 s (228 s on 2 cores), unit tests 4 min 23 s (4 min 16 s), signoff run about 3 min 30 s (about 6 min), of which spec takes 198 s and the faults 184 s on 2 cores |
-| pipeline receiver benches | the same three | swing, power as four 16-stage shift registers at 200 and 50 MHz and two activities, noise, clock_high, two planted faults | see below | 38 min 42 s | unit tests about 10.5 min in one process; signoff run about 15 min on 2 cores, with spec 804 s (two power runs per corner), arcs 751 s and the faults 297 s running beside each other; characterisation about 10 min on 2 cores with the pulse-width searches |
+| pipeline receiver benches | the same three | swing, power as four 16-stage shift registers at 200 and 50 MHz and two activities, noise, clock_high, two planted faults | 18 min 2 s, with other jobs on the machine | 38 min 42 s | unit tests about 10.5 min in one process; signoff run about 15 min on 2 cores, with spec 804 s (two power runs per corner), arcs 751 s and the faults 297 s running beside each other; characterisation about 10 min on 2 cores with the pulse-width searches |
 
 The times are the `real` figure of `time bash .ci/run` in a fresh clone of the landing's commit, after the Debian and Python packages were already present on the machine. A first install on a new machine adds the download time of pytest and any missing Debian package.
 
