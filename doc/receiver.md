@@ -200,4 +200,4 @@ The schematic figures are not the cell's figures. The first receiver's layout pu
 
 The restore stays slow at ss, so the receiver behind a driver loaded to its max_capacitance of 200 fF leaves the low phase with the restore unfinished at ss (the 5848 nA idle figure above), and its min_pulse_width low will be about 1.2 ns there. The cell has 36 devices against 28 in the first receiver, so it will be larger than the first receiver and than sg13g2_dfrbpq_1.
 
-The armed receiver is not in the library yet. A first drawing of it (36 devices in one row of 37 sites, 17.76 um wide, clean in the kit's DRC and LVS, with MESB, MERB, MSET and MRST narrowed to 0.3 um so that the channel could be wired, and D carried on Metal3) was extracted and tried with the harness of the study at both corners. Its long channel wires put 5.9 fF on SBN, 5.2 fF on RBN, 3.0 fF on RB and 2.4 fF on SB, and the restore then no longer finishes in time at ss. With CLK low at the band top (0.50 V) the extracted cell needs a setup of 1.9 ns to capture a 1 at ss and more than 2.3 ns to capture a 0, against 0.9 ns and 0.6 ns on the schematic, so the characteriser's capture after a 2.5 ns low step fails at ss and the cell cannot replace the first receiver. The next drawing must keep SBN, RBN, SB and RB short before anything else, and the sense inverters may need more drive for the wire they carry. Until then the library ships the first receiver, and system_vs_kit and clock_high_current stand open in signoff/pending with its figures.
+The armed receiver is not in the library yet. A first drawing of it (36 devices in one row of 37 sites, 17.76 um wide, clean in the kit's DRC and LVS, with MESB, MERB, MSET and MRST narrowed to 0.3 um so that the channel could be wired, and D carried on Metal3) was extracted and tried with the harness of the study at both corners. Its long channel wires put 5.9 fF on SBN, 5.2 fF on RBN, 3.0 fF on RB and 2.4 fF on SB, and the restore then no longer finishes in time at ss. With CLK low at the band top (0.50 V) the extracted cell needs a setup of 1.9 ns to capture a 1 at ss and more than 2.3 ns to capture a 0, against 0.9 ns and 0.6 ns on the schematic, so the characteriser's capture after a 2.5 ns low step fails at ss and the cell cannot replace the first receiver. The restore current at ss (about 1.6 uA) also competes with the clocked stack's leakage at the band top (about 0.5 uA). In a run of the study harness on the extracted netlist (not committed), doubling both sense inverters did not help, while shortening the long restore devices from 1.5 to 1.2 um brought the setup at ss to 1.6 ns (capturing 1) and 2.0 ns (capturing 0) at the price of a larger contest. The next drawing must keep SB, RB, SBN and RBN short before anything else, and the contest bound and the restore at ss then have to be traded again. Until then the library ships the first receiver, and system_vs_kit and clock_high_current stand open in signoff/pending with its figures.
