@@ -145,6 +145,7 @@ runs both corners at once (one ngspice thread each, about a minute and a half of
 
 | risk | status |
 |---|---|
+| idle current at other temperatures | at the typical process and 85 C the noise bench reads 133.9 nA in the worst state (`signoff sim signoff/bolift.toml noise --corner typ_1p20V_25C --at temp=85`), over the 120 nA limit, while the two specified corners pass (106.2 nA at tt and 25 C, 105.0 nA at ss and 125 C). The specification judges the two corners only |
 | idle current at a 0.50 V low level | One stack leaks 525 nA at tt and 463 nA at ss with an ideal clock at 0.50 V (study run, 20 ns phase), about 4.4 times the 120 nA limit. Behind a real driver at max_capacitance (0.46 to 0.47 V) it is 309 to 364 nA. The row holds only at the rated load. A thick-oxide clocked variant, or a driver whose level ends the phase near 0.40 V, would help |
 | data glitch during the low phase | 126 to 130 nA at ss on the schematic and up to 1764 nA at ss after extraction, where a short glitch leaves a node half restored (noise bench, reported only). A stronger restore PMOS would finish the restore but would lose the high-phase contest less clearly, and this is not studied yet |
 | margin at the rated load | every case holds at the top of the search, so the noise bench gives a lower bound there |
