@@ -186,7 +186,7 @@ We compared three receivers on the schematic at both corners. The table is from 
 
 Lengthening the restore alone bounds the contest but breaks the weak candidate at ss. Its restore does not finish inside a 2.5 ns low phase behind a real driver, so the noise bench reads a wrong state with no disturbance at all (margin 0) and the hold search fails over its whole range. The armed candidate keeps the contest at the same bound, restores about 0.3 ns sooner at ss, and has the shortest hold and clock to Q of the three. We chose it.
 
-The schematic figures are not the cell's figures. The first receiver's layout put about 4 fF of wire on each of its two evaluate nodes, which roughly doubled its hold and clock to Q after extraction, so the armed receiver's layout must keep those nodes short. A second study run (a schematic with 0.7 to 1.5 fF of wire on the inner nodes, not committed) showed the armed receiver's hold at ss moving from 80 to 143 ps, still well under the kit flip-flops' clock to Q.
+The schematic figures are not the cell's figures. The first receiver's layout puts about 4 fF of wire on each of SB and RB. In a run of the study harness (not committed) with 2.5 fF of wire on each, the first receiver's hold and clock to Q at ss grew by about half, so the armed receiver's layout must keep those nodes short. The same harness with 0.7 to 1.5 fF on the armed receiver's inner nodes moved its hold at ss (capturing 0) from 115 to 143 ps, still under the kit flip-flops' clock to Q.
 
 ### Choice and its cost
 
@@ -201,4 +201,4 @@ The schematic figures are not the cell's figures. The first receiver's layout pu
 
 The restore stays slow at ss, so the receiver behind a driver loaded to its max_capacitance of 200 fF leaves the low phase with the restore unfinished at ss (the 5848 nA idle figure above), and its min_pulse_width low will be about 1.2 ns there. The cell has 36 devices against 28 in the first receiver, so it will be larger than the first receiver and than sg13g2_dfrbpq_1.
 
-The armed receiver is not in the library yet. A first drawing of it (36 devices in one row of 37 sites, 17.76 um wide, clean in the kit's DRC and LVS, with MESB, MERB, MSET and MRST narrowed to 0.3 um so that the channel could be wired, and D carried on Metal3) was extracted and tried with the harness of the study at both corners. Its long channel wires put 5.9 fF on SBN, 5.2 fF on RBN, 3.0 fF on RB and 2.4 fF on SB, and the restore then no longer finishes in time at ss. With CLK low at the band top (0.50 V) the extracted cell needs a setup of 1.9 ns to capture a 1 at ss and more than 2.3 ns to capture a 0, against 0.9 ns and 0.6 ns on the schematic, so the characteriser's capture after a 2.5 ns low step fails at ss and the cell cannot replace the first receiver. The restore current at ss (about 1.6 uA) also competes with the clocked stack's leakage at the band top (about 0.5 uA). In a run of the study harness on the extracted netlist (not committed), doubling both sense inverters did not help, while shortening the long restore devices from 1.5 to 1.2 um brought the setup at ss to 1.6 ns (capturing 1) and 2.0 ns (capturing 0) at the price of a larger contest. The next drawing must keep SB, RB, SBN and RBN short before anything else, and the contest bound and the restore at ss then have to be traded again. Until then the library ships the first receiver, and system_vs_kit and clock_high_current stand open in signoff/pending with its figures.
+The armed receiver is not in the library yet. A first drawing of it (36 devices in one row of 38 sites, 18.24 um wide, clean in the kit's DRC and LVS, with MESB, MERB, MSET and MRST narrowed to 0.3 um so that the channel could be wired, and D carried on Metal3) was extracted and tried with the harness of the study at both corners. Its long channel wires put 5.9 fF on SBN, 5.2 fF on RBN, 3.0 fF on RB and 2.4 fF on SB, and the restore then no longer finishes in time at ss. With CLK low at the band top (0.50 V) the extracted cell needs a setup of 1.9 ns to capture a 1 at ss and more than 2.3 ns to capture a 0, against 0.9 ns and 0.6 ns on the schematic, so the characteriser's capture after a 2.5 ns low step fails at ss and the cell cannot replace the first receiver. The restore current at ss (about 1.6 uA) also competes with the clocked stack's leakage at the band top (about 0.5 uA). In a run of the study harness on the extracted netlist (not committed), doubling both sense inverters did not help, while shortening the long restore devices from 1.5 to 1.2 um brought the setup at ss to 1.6 ns (capturing 1) and 2.0 ns (capturing 0) at the price of a larger contest. The next drawing must keep SB, RB, SBN and RBN short before anything else, and the contest bound and the restore at ss then have to be traded again. Until then the library ships the first receiver, and system_vs_kit and clock_high_current stand open in signoff/pending with its figures.
