@@ -16,6 +16,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 import candidates  # noqa: E402
+from bolift.characterise.run import RunError, ngspice_path, spiceinit_path  # noqa: E402
 from bolift.figures import read as read_printed  # noqa: E402
 
 CORNERS = {"tt": ("typ_1p20V_25C", 1.2, 25), "ss": ("slow_1p08V_125C", 1.08, 125)}
@@ -54,20 +55,18 @@ def need(figures, names, source):
 # ngspice
 
 def spiceinit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CompareError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise CompareError(f"{path}: the kit's .spiceinit is missing")
-    return path
+    try:
+        return spiceinit_path()
+    except RunError as error:
+        raise CompareError(str(error)) from None
 
 
 def simulate(cell, body, control, stop, corner, folder, step="20p"):
     """One transient of body around the cell; the figures that control prints."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CompareError("ngspice is not on PATH")
+    try:
+        ngspice = ngspice_path()
+    except RunError as error:
+        raise CompareError(str(error)) from None
     _, vdd, temp = CORNERS[corner]
     deck = "\n".join([
         f"* bo_dff_nclk candidate, {corner}",
