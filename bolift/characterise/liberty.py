@@ -27,6 +27,12 @@ def number(value, what):
     return f"{value:.6g}"
 
 
+def footprint(cell):
+    # Each cell is its own footprint. A resizer that matches footprints then never exchanges
+    # the RVS and FVS inverters, which report_equiv_cells pairs by their function.
+    return cell
+
+
 def index_text(values, what):
     try:
         check_index(list(values), what)
@@ -190,6 +196,7 @@ def cell_lines(figures, slews):
     lines = [
         f"  cell ({figures.cell}) {{",
         f"    area : {number(figures.area, f'{what} area')};",
+        f'    cell_footprint : "{footprint(figures.cell)}";',
         f"    cell_leakage_power : {number(sum(leakage) / 2, f'{what} leakage')};",
         "    pg_pin (VDD) {",
         "      pg_type : primary_power;",
@@ -271,6 +278,7 @@ def flop_lines(figures, slews):
     lines = [
         f"  cell ({what}) {{",
         f"    area : {number(figures.area, f'{what} area')};",
+        f'    cell_footprint : "{footprint(what)}";',
         f"    cell_leakage_power : {number(sum(leakages) / len(leakages), f'{what} leakage')};",
         "    pg_pin (VDD) {",
         "      pg_type : primary_power;",
