@@ -50,7 +50,7 @@ NOTIFIER = "notifier"
 # gate-level netlist from the block flow can use the cells as they are. A
 # timing check that fails toggles the notifier, which turns Q unknown.
 INVERTER = Model(inputs=("A",), outputs=("Y",), body=("assign Y = ~A;",))
-FLIP_FLOP = Model(inputs=("D", "CLK"), outputs=("Q",),
+FLIP_FLOP = Model(inputs=("CLK", "D"), outputs=("Q",),
                   body=("always @(posedge CLK) Q <= D;", f"always @({NOTIFIER}) Q <= 1'bx;"),
                   registers=("Q", NOTIFIER), clock="CLK", data="D")
 
@@ -105,12 +105,13 @@ def specify_lines(name, model, arcs, checks=()):
 
 def module_text(name, arcs=(), checks=()):
     model = model_of(name)
-    ports = model.inputs + model.outputs
+    # in the order of the kit's models (outputs first, then CLK), for netlists that connect by position
+    ports = model.outputs + model.inputs
     lines = [
         "`celldefine",
         f"module {name} ({', '.join(ports)});",
-        f"  input {', '.join(model.inputs)};",
         f"  output {', '.join(model.outputs)};",
+        f"  input {', '.join(model.inputs)};",
     ]
     if model.registers:
         lines.append(f"  reg {', '.join(model.registers)};")

@@ -26,12 +26,12 @@ def test_every_built_cell_is_written(tmp_path):
     modules = re.findall(r"^module (\S+) \(([^)]*)\);", text, re.M)
     assert [name for name, _ in modules] == cells.built_cells()
     for name in ("bo_clkinv_rvs_4", "bo_clkinv_fvs_4"):
-        assert (name, "A, Y") in modules
+        assert (name, "Y, A") in modules
 
 
 def test_inverter_body():
     text = verilog.module_text("bo_clkinv_rvs_4")
-    assert "  input A;\n  output Y;\n" in text
+    assert "  output Y;\n  input A;\n" in text
     assert "assign Y = ~A;" in text
     assert "specify" not in text
 
@@ -142,7 +142,7 @@ def test_inverts_in_simulation(tmp_path):
 
 def test_flip_flop_body_and_specify():
     text = verilog.module_text("bo_dff_nclk", sample_arcs("bo_dff_nclk"), sample_checks("bo_dff_nclk"))
-    assert "module bo_dff_nclk (D, CLK, Q);\n  input D, CLK;\n  output Q;\n  reg Q, notifier;\n" in text
+    assert "module bo_dff_nclk (Q, CLK, D);\n  output Q;\n  input CLK, D;\n  reg Q, notifier;\n" in text
     assert "  always @(posedge CLK) Q <= D;\n  always @(notifier) Q <= 1'bx;\n" in text
     assert "    (posedge CLK => (Q +: D)) = (0.020, 0.030);\n" in text
     assert "    $setuphold(posedge CLK, posedge D, 0.200, 0.050, notifier);\n" in text

@@ -3,9 +3,9 @@
 // specify delays from bolift_typ_1p20V_25C.lib at an input slew of 0.3294 ns and each cell's rated load; $setuphold and $width at D and CLK slews of 0.3294 ns
 
 `celldefine
-module bo_clkinv_rvs_4 (A, Y);
-  input A;
+module bo_clkinv_rvs_4 (Y, A);
   output Y;
+  input A;
 
   assign Y = ~A;
 
@@ -16,9 +16,9 @@ endmodule
 `endcelldefine
 
 `celldefine
-module bo_clkinv_fvs_4 (A, Y);
-  input A;
+module bo_clkinv_fvs_4 (Y, A);
   output Y;
+  input A;
 
   assign Y = ~A;
 
@@ -29,9 +29,9 @@ endmodule
 `endcelldefine
 
 `celldefine
-module bo_dff_nclk (D, CLK, Q);
-  input D, CLK;
+module bo_dff_nclk (Q, CLK, D);
   output Q;
+  input CLK, D;
   reg Q, notifier;
 
   always @(posedge CLK) Q <= D;
