@@ -18,7 +18,7 @@ VERILOG := build/verilog/bolift.v
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := build/lib/bolift_typ_1p20V_25C.lib build/lib/bolift_slow_1p08V_125C.lib
 
-.PHONY: all cells schematics layouts lefs extracted lib verilog views datasheets test unit signoff clean
+.PHONY: all cells schematics layouts lefs extracted lib verilog views block datasheets test unit signoff clean
 .SECONDEXPANSION:
 
 all: cells
@@ -68,11 +68,37 @@ views: cells
 	$(MAKE) verilog
 	cp $(VERILOG) verilog/
 
+# routed block: OpenROAD-flow-scripts on the freshly built views, in one run folder
+BLOCK_DESCRIPTION := block/spine/spine.toml
+BLOCK_SOURCES := block/spine/spine.v block/spine/spine.sdc block/spine/config.mk
+BLOCK_RUN := build/block
+BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/spine/base
+BLOCK_FINAL := $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds v sdc spef)
+BLOCK_TIMING := $(BLOCK_RUN)/timing/typ_1p20V_25C.txt $(BLOCK_RUN)/timing/slow_1p08V_125C.txt
+
+block: $(BLOCK_TIMING)
+	$(PYTHON) -m bolift.routed $(BLOCK_RESULTS)/6_final.odb block/spine/spine.v
+	$(PYTHON) -m bolift.timing check $(BLOCK_TIMING)
+
+$(BLOCK_SOURCES) &: $(BLOCK_DESCRIPTION) bolift/block.py bolift/cells.py bolift/verilog.py signoff/bolift.limits.toml
+	$(PYTHON) -m bolift.block $(BLOCK_DESCRIPTION)
+
+# With SYNTH_NETLIST_FILES every call of the flow starts from the netlist again, so the
+# folder is cleared and the flow called once.
+$(BLOCK_FINAL) &: $(BLOCK_SOURCES) $(wildcard block/flow/*.tcl) $(LAYOUTS) $(LEFS) $(LIBERTY)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set; it must point at OpenROAD-flow-scripts' flow folder" >&2; exit 1; }
+	rm -rf $(BLOCK_RUN)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/spine/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_RUN) \
+		BOLIFT_ROOT=$(CURDIR) finish
+
+$(BLOCK_TIMING) &: $(BLOCK_FINAL) bolift/timing.py
+	$(PYTHON) -m bolift.timing run $(BLOCK_DESCRIPTION) --results $(BLOCK_RESULTS) --out $(BLOCK_RUN)/timing
+
 # datasheets read the bench figures of the last signoff run
 datasheets:
 	$(PYTHON) -m bolift.datasheet
 
-test: cells unit signoff
+test: cells block unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q
