@@ -81,7 +81,6 @@ class Block:
     period_ns: float
     seed: int
     utilization: int
-    place_density: float
     rows: tuple
     source: str
 
@@ -161,7 +160,7 @@ def read(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise BlockError(f"{path}: {error}") from None
     source = str(path)
-    known = {"design", "clock", "period_ns", "seed", "utilization", "place_density", "row"}
+    known = {"design", "clock", "period_ns", "seed", "utilization", "row"}
     unknown = sorted(set(table) - known)
     if unknown:
         raise BlockError(f"{source}: unknown key {', '.join(unknown)}")
@@ -170,9 +169,8 @@ def read(path):
     period = _field(table, "period_ns", float, source)
     seed = _field(table, "seed", int, source)
     utilization = _field(table, "utilization", int, source)
-    density = _field(table, "place_density", float, source)
-    if period <= 0 or not 0 < utilization < 100 or not 0 < density <= 1:
-        raise BlockError(f"{source}: period, utilization or place density out of range")
+    if period <= 0 or not 0 < utilization < 100:
+        raise BlockError(f"{source}: period or utilization out of range")
     rows = table.get("row", [])
     if not isinstance(rows, list) or not rows:
         raise BlockError(f"{source}: no [[row]]")
@@ -185,7 +183,7 @@ def read(path):
     ports = {clock, MODE_PORT} | {row.data_port for row in rows} | {row.output_port for row in rows}
     if len(ports) != 2 + 2 * len(rows):
         raise BlockError(f"{source}: the clock '{clock}' clashes with another port")
-    block = Block(design, clock, period, seed, utilization, density, rows, source)
+    block = Block(design, clock, period, seed, utilization, rows, source)
     missing = [name for name in cells.built_cells() if name not in block.cells()]
     if missing:
         raise BlockError(f"{source}: built cells {', '.join(missing)} appear in no row")
@@ -327,7 +325,6 @@ def config_text(block):
     lines += [
         "",
         f"export CORE_UTILIZATION = {block.utilization}",
-        f"export PLACE_DENSITY = {block.place_density:g}",
         "export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2",
         f"export OR_SEED = {block.seed}",
     ]

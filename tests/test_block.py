@@ -15,7 +15,6 @@ clock = "clk"
 period_ns = 5.0
 seed = 1
 utilization = 40
-place_density = 0.6
 
 [[row]]
 name = "row0"

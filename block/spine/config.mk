@@ -21,6 +21,5 @@ export PRE_FLOORPLAN_TCL = $(BOLIFT_ROOT)/block/flow/keep.tcl
 export PRE_CTS_TCL = $(BOLIFT_ROOT)/block/flow/cts.tcl
 
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export OR_SEED = 42
