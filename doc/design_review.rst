@@ -155,3 +155,65 @@ Simulations of the receiver as a shift register fed from kit logic found the cas
      - medium
      - The power rows share two runs per corner (200 and 50 MHz), preload instead of shifting data in, and use three settling cycles. A whole CI run pinned to 2 cores is recorded in doc/ci_budget.md.
      - doc/ci_budget.md
+
+Cases from the first routed block
+---------------------------------
+
+A probe of this flow with a 40-flop register of the row cells found the cases below, and the spine block (doc/block.md) fixes each. The block is built by ``make block`` before the unit tests, and signoff's routed check runs DRC and LVS on its GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - On the ihp-sg13g2 platform ADDITIONAL_LIBS never reaches LIB_FILES, so the flow would time and repair without the bolift cells.
+     - high
+     - The bolift Liberty enters through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and CORNERS is slow and typ.
+     - tests/test_block.py (test_flow_configuration), and every step's read_liberty in the flow's logs
+   * - dont_touch set before the supplies are connected leaves those instances off VDD and VSS (ODB-0383), because global_connect skips them.
+     - high
+     - block/flow/keep.tcl connects VDD and VSS at the start of the floorplan step and sets dont_touch after that.
+     - signoff's routed check, whose LVS matches every device of the block (2116), and a short openroad run in which an instance marked first stayed off VDD
+   * - clock_tree_synthesis ignores dont_touch on nets, plans trees on the reduced-swing nets and stops with ODB-0370. Naming only those nets to skip, it builds a tree on the port net and stops at a driver's input. A kit buffer on a reduced-swing net would conduct through its PMOS in every low phase.
+     - high
+     - block/flow/cts.tcl names every net on a bolift receiver's clock pin and every net into their drivers with set_cts_config -skip_nets, so the clock is skipped whole (CTS-0042). The clock network is the netlist's.
+     - the flow in ``make block``, and tests/test_routed.py, which fails the copy of the routed database with a kit buffer on a reduced-swing net and passes the built block
+   * - The Liberty had no cell_footprint, so report_equiv_cells paired bo_clkinv_rvs_4 with bo_clkinv_fvs_4 and the resizer could exchange them.
+     - high
+     - Each cell is its own footprint (the platform sets MATCH_CELL_FOOTPRINT), every bolift cell is in DONT_USE_CELLS and marked dont_touch.
+     - tests/test_views.py (report_equiv_cells -match_cell_footprint lists each bolift cell alone at both corners, and pairs the inverters once the footprints are stripped), and tests/test_routed.py with the copies whose driver became its twin or sg13g2_inv_4
+   * - A bolift LEF read before the kit's gives ODB-0186 (unknown site CoreSite), because the kit defines the site in its cell LEF.
+     - medium
+     - Our LEF go in ADDITIONAL_LEFS, which ORFS reads after the kit's, with bo_dh_site.lef first among them once a double-height cell is used.
+     - tests/test_block.py (test_flow_configuration, test_double_height_driver_brings_its_site) and doc/block.md
+   * - The Verilog models listed inputs first, while the kit's list outputs first, so a netlist that connects by position got swapped pins.
+     - medium
+     - The models follow the kit's order under $PDK_ROOT: (Y, A) and (Q, CLK, D).
+     - tests/test_views.py (test_ports_follow_the_kit_twin)
+   * - With SYNTH_NETLIST_FILES every call of the flow's Makefile starts from the netlist again.
+     - low
+     - Our Makefile calls the flow once, with the target finish, only when the netlist, the hooks or a built view changed.
+     - ``make block``
+   * - OpenSTA sees a reduced-swing net at full swing, so report_power books C VDD^2 f for it and gives the RVS row 1.007 to 1.022 times the full-swing row, where the power bench measures 0.904 (tt) and 0.871 (ss) for the same row.
+     - medium
+     - None in the tool. doc/block.md states it, and the power bench's figures are the ones quoted.
+     - tests/test_timing.py (test_driver_power_is_a_full_swing_sum) and the power rows
+
+Listed misses of the routed block
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - State
+   * - Hold between two receivers wired Q to D.
+     - dont_touch on the receivers keeps the resizer from buffering the ports that meet a receiver (RSZ-0084 and RSZ-0085), and by the same rule we expect that it cannot add a hold buffer between two receivers (not tried). None needs one today (least hold slack 131 ps at typical), and the timing check fails if one does.
+   * - The fast corner.
+     - bolift has no fast Liberty, so the block is timed at typical and slow only.
+   * - Antennas and metal density of the block.
+     - Not checked by signoff's routed check, as its note says, and we add no check of our own.

@@ -22,14 +22,16 @@ bo_dff_nclk is the receiver. Its clock drives four NMOS gates in two stacks and 
 
 ## Set-up
 
-The build needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, xschem, KLayout with its Python module, ngspice, Magic, Netgen, Icarus Verilog, Yosys and Python 3.11 with pytest. It also needs `signoff`, the sign-off command installed on the build machines. The project configures it in signoff/bolift.toml and never changes or wraps it.
+The build needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, xschem, KLayout with its Python module, ngspice, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME` and Python 3.11 with pytest. It also needs `signoff`, the sign-off command installed on the build machines. The project configures it in signoff/bolift.toml and never changes or wraps it.
 
 Two commands do all the work from a fresh clone:
 
 ```
 make            # build every cell: schematic netlist, layout, LEF, extraction, Liberty, Verilog
-make test       # unit tests, then signoff run signoff/bolift.toml
+make test       # the routed block, unit tests, then signoff run signoff/bolift.toml
 ```
+
+`make block` places and routes the spine block with OpenROAD-flow-scripts, times it at both corners and checks its clock nets and cells. doc/block.md describes the block and how to use bolift cells in OpenROAD-flow-scripts.
 
 `make views` copies freshly built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed. signoff compares the committed views with the rebuilt ones on every run. `make datasheets` rewrites doc/cells/ from the committed Liberty and the bench figures of the last signoff run.
 
@@ -47,6 +49,7 @@ The Liberty files are characterised by our own ngspice-based characteriser (boli
 | cells/NAME/ | xschem schematic and symbol of each cell |
 | benches/ | ngspice decks: the specification's benches, the sizing study, the review's probes |
 | lef/, lib/, verilog/ | committed views |
+| block/ | the spine block's description, netlist, SDC and flow configuration, and the flow hooks |
 | signoff/ | bolift.toml, bolift.limits.toml (the specification), pending |
 | doc/ | design notes, datasheets, design review |
 | tests/ | unit tests; cases/ holds inputs we write, fixtures/ files from elsewhere, faults/ planted patches |
