@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bolift import routed
+from bolift import cells, routed
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "block" / "spine" / "spine.v"
@@ -82,44 +82,45 @@ def problems(odb):
 
 
 def test_routed_block_keeps_every_clock_and_cell(capsys):
-    clocks, cells = problems(routed_block())
+    clocks, changed = problems(routed_block())
     assert clocks == []
-    assert cells == []
+    assert changed == []
     assert routed.main([str(ROUTED), str(NETLIST)]) == 0
-    assert "73 bolift cells as in" in capsys.readouterr().out
+    count = sum(master in cells.built_cells() for master in routed.read_verilog(NETLIST).instances.values())
+    assert f"{count} bolift cells as in" in capsys.readouterr().out
 
 
 def test_moved_clock_pin_fails(copies):
-    clocks, cells = problems(copies["moved"])
+    clocks, changed = problems(copies["moved"])
     assert "row0_ff3/CLK: driven by row1_driver/Y, not row0_driver/Y" in clocks
     assert "row0_driver/Y: no longer drives row0_ff3/CLK" in clocks
     assert any(problem.startswith("row1_driver/Y: also drives row0_ff3/CLK") for problem in clocks)
-    assert cells == []
+    assert changed == []
 
 
 def test_driver_replaced_by_its_twin_fails(copies):
-    clocks, cells = problems(copies["replaced"])
-    assert cells == ["row1_driver: bo_clkinv_rvs_4 became bo_clkinv_fvs_4"]
+    clocks, changed = problems(copies["replaced"])
+    assert changed == ["row1_driver: bo_clkinv_rvs_4 became bo_clkinv_fvs_4"]
     assert clocks == ["row1_driver: a bo_clkinv_fvs_4, not the bo_clkinv_rvs_4 that drives row1_clk"]
 
 
 def test_driver_replaced_by_a_kit_inverter_fails(copies):
-    clocks, cells = problems(copies["kit_driver"])
-    assert cells == ["row2_driver: bo_clkinv_rvs_4 became sg13g2_inv_4"]
+    clocks, changed = problems(copies["kit_driver"])
+    assert changed == ["row2_driver: bo_clkinv_rvs_4 became sg13g2_inv_4"]
     assert len(clocks) == 1
 
 
 def test_kit_buffer_on_a_reduced_swing_net_fails(copies):
-    clocks, cells = problems(copies["buffered"])
+    clocks, changed = problems(copies["buffered"])
     assert "row3_driver/Y: also drives inserted_buffer/A (sg13g2_buf_1) on row3_clk" in clocks
     assert "row3_ff8/CLK: driven by inserted_buffer/X, not row3_driver/Y" in clocks
     assert "row3_driver/Y: no longer drives row3_ff15/CLK" in clocks
-    assert cells == []
+    assert changed == []
 
 
 def test_inserted_bolift_cell_fails(copies):
-    clocks, cells = problems(copies["inserted"])
-    assert cells == ["extra_ff: bo_dff_nclk was inserted"]
+    clocks, changed = problems(copies["inserted"])
+    assert changed == ["extra_ff: bo_dff_nclk was inserted"]
     assert clocks == []
 
 
