@@ -47,7 +47,7 @@ def test_routed_block_closes_at_both_corners(capsys):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_driver_delay_agrees_with_its_table(corner):
-    """The arrival at each driver's output less that at its input against our Liberty by hand."""
+    """The arrival at each driver's output less that at its input against our Liberty table at the same slew and load."""
     library = ROOT / "lib" / f"bolift_{corner}.lib"
     summary = timing.read_summary(summary_path(corner))
     for row, driver in summary.drivers.items():
@@ -64,7 +64,7 @@ def test_driver_delay_agrees_with_its_table(corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_driver_power_is_a_full_swing_sum(corner):
-    """report_power of each RVS driver against C VDD^2 f of its net plus its Liberty energy by hand.
+    """report_power of each RVS driver against the sum of C VDD^2 f of its net and its Liberty energy.
 
     The net's term takes the whole supply as its swing, which is how OpenSTA sees a reduced-swing net."""
     vdd = {item.name: item.vdd for item in read_corners(ROOT / "signoff" / "bolift.limits.toml")}[corner]
