@@ -51,7 +51,7 @@ dont_touch on the receivers has a price, because the resizer does not buffer a n
 
 ### Keeping clock tree synthesis off the reduced-swing nets
 
-The clock network is in the netlist, so no tree is built. clock_tree_synthesis ignores dont_touch on nets. Left alone, it plans a tree on each reduced-swing net and then stops with ODB-0370 at the first dont_touch driver. ORFS has no switch that skips the step. We tried `set_cts_config -skip_nets` with the reduced-swing nets alone, and the tool then built a tree on the port net `clk`, whose sinks are the drivers' inputs, and stopped with ODB-0370 at a dont_touch driver's input. block/flow/cts.tcl therefore also names the nets into the drivers. The port net is a root net, so the tool skips the whole clock (CTS-0042) and finds no clock net to build. We chose this over a CTS_ARGS of our own because it changes no other setting of the step, and because the nets are found from the design (every net on a bolift receiver's clock pin, and every net into the cells that drive those), so the hook needs no list of names. The reason for all of it is that a kit buffer on a reduced-swing net would conduct through its PMOS in every low phase.
+The clock network is in the netlist, so no tree is built. clock_tree_synthesis ignores dont_touch on nets. Left alone, it plans a tree on each reduced-swing net and then stops with ODB-0370 at the first dont_touch driver. ORFS has no switch that skips the step. We tried `set_cts_config -skip_nets` with the reduced-swing nets alone, and the tool then built a tree on the port net `clk`, whose sinks are the drivers' inputs, and stopped with ODB-0370 at a dont_touch driver's input. block/flow/cts.tcl therefore also names the nets into the drivers. The port net is a root net, so the tool skips the whole clock (CTS-0042) and finds no clock net to build. A design that also clocks kit flip-flops from the same port therefore gets no tree for them either, and needs their buffers in its netlist or a clock port of their own. We chose this over a CTS_ARGS of our own because it changes no other setting of the step, and because the nets are found from the design (every net on a bolift receiver's clock pin, and every net into the cells that drive those), so the hook needs no list of names. The reason for all of it is that a kit buffer on a reduced-swing net would conduct through its PMOS in every low phase.
 
 ## Checks of the routed block
 
