@@ -202,3 +202,30 @@ The schematic figures are not the cell's figures. The first receiver's layout pu
 The restore stays slow at ss, so the receiver behind a driver loaded to its max_capacitance of 200 fF leaves the low phase with the restore unfinished at ss (the 5848 nA idle figure above), and its min_pulse_width low will be about 1.2 ns there. The cell has 36 devices against 28 in the first receiver, so it will be larger than the first receiver and than sg13g2_dfrbpq_1.
 
 The armed receiver is not in the library yet. A first drawing of it (36 devices in one row of 38 sites, 18.24 um wide, clean in the kit's DRC and LVS, with MESB, MERB, MSET and MRST narrowed to 0.3 um so that the channel could be wired, and D carried on Metal3) was extracted and tried with the harness of the study at both corners. Its long channel wires put 5.9 fF on SBN, 5.2 fF on RBN, 3.0 fF on RB and 2.4 fF on SB, and the restore then no longer finishes in time at ss. With CLK low at the band top (0.50 V) the extracted cell needs a setup of 1.9 ns to capture a 1 at ss and more than 2.3 ns to capture a 0, against 0.9 ns and 0.6 ns on the schematic, so the characteriser's capture after a 2.5 ns low step fails at ss and the cell cannot replace the first receiver. The restore current at ss (about 1.6 uA) also competes with the clocked stack's leakage at the band top (about 0.5 uA). In a run of the study harness on the extracted netlist (not committed), doubling both sense inverters did not help, while shortening the long restore devices from 1.5 to 1.2 um brought the setup at ss to 1.6 ns (capturing 1) and 2.0 ns (capturing 0) at the price of a larger contest. The next drawing must keep SB, RB, SBN and RBN short before anything else, and the contest bound and the restore at ss then have to be traded again. Until then the library ships the first receiver, and system_vs_kit and clock_high_current stand open in signoff/pending with its figures.
+
+### Second drawing
+
+A second drawing keeps the restored nodes short. Each sense inverter sits beside its node, with the keeper between them on a shared VDD column, the NOR gates sit beside the half whose sense output feeds them, and CLK is wired as a net with one pad for each clocked pair, so the two halves no longer have to meet at one GatPoly bar. The channel planner keeps SB and RB off the tracks and lanes next to SBN, RBN, D and DB. Sizes were traded again on the schematic with the study harness before it was drawn: clocked devices of 0.2 um (the stack leaks less at the band top and adds less to SB and RB), MSET and MRST of 0.15 um (MRST's gate is on RB), restore switches of 0.3 um and long devices of 0.2/2.0 um at the same contest. In the drawing both keepers became 0.15/0.64 um to make room for MHSB under MKSB, and MNIQF 0.15/0.8 um so that the narrow MRST turns QN over in time at ss. The cell is 40 sites wide, and signoff's drc and lvs checks passed on it in the run that drew it.
+
+| extracted wiring | first drawing | second drawing |
+|---|---|---|
+| SB, RB | 2.39, 3.00 fF | 1.41, 1.56 fF |
+| SBN, RBN | 5.85, 5.19 fF | 4.16, 2.77 fF |
+
+The study harness gives the extracted second drawing these figures (capturing 1 and 0, CLK low at 0.45 V at tt and at 0.50 V at ss):
+
+| figure | tt | ss |
+|---|---|---|
+| setup | 634, 563 ps | 1244, 1132 ps |
+| hold | 80, 143 ps | 136, 248 ps |
+| shortest low phase after a high-phase data change | 695, 649 ps | 1387, 1318 ps |
+| clock to Q | 417, 399 ps | 716, 692 ps |
+| clock-high current | 3371 nA | |
+
+Its hold at ss stays under the 0.33 ns clock to Q of the kit's flip-flops there, and its shortest low phase fits the 2.1 ns that bo_clkinv_rvs_4 leaves of a 200 MHz period at ss. Its clock to Q is twice the kit's.
+
+The noise bench, run with `signoff sim` on the extracted second drawing, still fails at ss. Its idle_current reads 5070 nA (D1Q0) and 4705 nA (D0Q1) against 120 nA, and noise_margin reads 0 V at max_capacitance in both states with Q at 1, while at tt the bench passes (79 nA, 0.554 V) and the schematic passes at ss (64 and 82 nA, 0.53 V). Behind the real driver CLK stays above 0.5 V for about 0.8 ns of the low phase, so RB reaches VDD only at the end of the 2.5 ns low phase and the sense inverter and NOR gate still conduct in the bench's window. In probes of that bench with the wiring scaled, halving the wire capacitance of SB, RB, SBN and RBN gave 146 and 206 nA, removing it gave 58 and 84 nA, and long devices of 1.8 um gave 1786 and 2857 nA. The restore at ss is therefore too slow for the bench's idle window with any wiring that can be drawn, and the contest bound and the restore have to be traded again, or the restore made to act differently, before the armed receiver can enter the library.
+
+Some trades of the sizing runs did not work. Putting the arm and hold devices above the clocked pair lengthens the shortest low phase at ss from 1.25 to 1.53 ns, because SB then carries their drains. Clocked devices of 0.18 or 0.25 um length no longer capture at ss with CLK from 0.50 V. Wider long devices at the same contest (0.3/3.0 or 0.4/4.0 um) shorten the setup a lot, because their channel charge moves onto SB or RB when D changes in the low phase, but they leave the shortest low phase unchanged, since after a high-phase data change that charge is already gone.
+
+A first try at characterising the second drawing stopped twice. At ss its setup lies above the top of the characteriser's search range (1.23 ns at the fastest slews), so the range was widened to 2 ns on that try. The next run then aborted in ngspice ("timestep too small" on QN) in a min_pulse_width search for the CLK high phase at tt with a 2.5 ns clock slew, at a 3.99 ns pulse that takes CLK only to 0.93 V and leaves the latch near its midpoint. That run was not finished and no tolerance was changed. The second drawing stays on its own branch, the library ships the first receiver, and system_vs_kit and clock_high_current stand open in signoff/pending with its figures.
