@@ -15,3 +15,5 @@ The times are the `real` figure of `time bash .ci/run` in a fresh clone of the l
 The block's flow runs its placement and routing steps on two threads, so it takes about 2 minutes 20 seconds of wall time on 2 cores for about 3 minutes 15 seconds of CPU time. Its run folder is cleared and the flow called once whenever the netlist, a hook or a built view changes. On the run of the first routed block the signoff run took about 6 minutes longer than on the landing before, of which the routed check accounts for about 1 minute. The other checks' own times were 7 to 34% longer than before, with other jobs sharing the machine.
 
 The unit tests run in one process, so they take the same time on 2 and on 8 cores. Most of their time goes to the ngspice runs of the bench, noise and flip-flop tests. The characterisation of bo_dff_nclk takes about 60% of its CPU time in the 128 setup and hold searches.
+
+A second run of the first routed block, on a fresh clone of its last commit (8114753, which changes only documentation and test docstrings after the measured one) and pinned to cores 0 and 1, passed in 71 min 19 s while another branch's CI run, characterisations and flow runs were sharing the machine. Its logic check took 953 s against 342 s before, so that run measures the shared machine and not the budget, and the 45 min 5 s above stands as the landing's figure.
