@@ -26,7 +26,7 @@ POWER_ROWS = (("power_ratio", "bo_clkinv_rvs_4 over bo_clkinv_fvs_4"),
               ("system_vs_kit", "bo_clkinv_rvs_4 row over the kit row"))
 
 # noise bench rows of the specification, with the figure a datasheet shows at each corner
-NOISE_ROWS = (("noise_margin", "noise margin, smallest (V)", min, 3),
+NOISE_ROWS = (("noise_margin", "noise margin, at least (V)", min, 3),
               ("idle_current", "low-phase supply current, largest (nA)", max, 1))
 
 # clock_high bench row: supply current of the worst state with CLK stopped high
@@ -333,10 +333,14 @@ def flop_datasheet(name, ours, kits, figures):
     lines.append("")
 
     lines += ["## Noise margin and low-phase current", "",
-              "The noise bench (benches/noise.sp) drives the clock pin from a real RVS driver, couples a disturbance "
-              "onto the clock net in the low phase with D opposite to Q, and reports the largest one after which Q "
-              "still holds. It also reports the receiver's mean supply current late in the low phase, the worst of "
-              "the four combinations of D and Q.", ""]
+              "The noise bench (benches/noise.sp) drives the clock pin from a real RVS driver at the rated load and "
+              "at max_capacitance. With D opposite to Q, it couples a step through 20% of the net's capacitance onto "
+              "the far clock pin, 0.6 ns after the clock source falls and 0.5 ns before it rises, and raises the step "
+              "by bisection up to 0.75 VDD. Each case gives the largest clock peak above the level before the step "
+              "after which Q still held, which is a lower bound for that step, and the table gives the smallest case. "
+              "At max_capacitance the early step arrives before the clock pin has fallen, so it does not measure the "
+              "margin soon after the fall, which is smaller there. The bench also reports the receiver's mean supply "
+              "current late in the low phase, the worst of the four combinations of D and Q.", ""]
     lines += noise_lines(figures)
 
     lines += ["## Clock stopped high", ""]

@@ -77,8 +77,8 @@ We ran the shortest simulation behind each case with plain devices at tt, 1.2 V,
      - idle_current in all four D and Q states, noise_margin with D opposite to Q for both Q (benches/noise.sp), and the power bench's toggling data
    * - The noise bench injects at the end of the low phase, but the low level falls through the phase, so the end is where it is lowest. The bench also runs only at the rated load, while at max_capacitance the level may legally sit at the band top of 0.50 V.
      - high
-     - The noise bench runs at the rated load and at max_capacitance, injects soon after the fall and late in the phase, checks Q before the next rising edge, and reports the smallest margin.
-     - noise_margin at 65 fF and 200 fF, early and late in the low phase (smallest 0.60 V at ss, extracted)
+     - The noise bench runs at the rated load and at max_capacitance, injects 0.6 ns after the clock source falls and late in the phase, checks Q before the next rising edge, and reports the smallest margin.
+     - noise_margin at 65 fF and 200 fF, early and late in the low phase (at least 0.60 V at ss, extracted)
 
 Listed misses
 -------------
@@ -99,6 +99,8 @@ These cases fail or are not judged, and each one is written down here rather tha
      - One clocked stack conducts about 525 nA at tt at that level, 4.4 times the limit. Behind bo_clkinv_rvs_4 at its max_capacitance of 200 fF the receivers draw 309 to 364 nA (printed by the noise bench, not judged). The row is judged at the rated load, as specified.
    * - Data that changes during the high phase, as in a shift register.
      - With CLK high and D opposite to Q, the restore PMOS of the node that fell fights the clocked hold until CLK falls: 17378 nA at tt and 8804 nA at ss on the extracted cell (the clock_high bench; the typical Liberty books it as 20.85 uW of leakage in those states). The pipeline power bench measures 78.8 fJ a data change at tt and 200 MHz and 235 fJ at 50 MHz. clock_high_current and system_vs_kit now bound it and stand open in signoff/pending until the repaired receiver is drawn.
+   * - The CLK tables' ramp is not the RVS edge, and the noise bench's early step at max_capacitance lands before the clock pin falls.
+     - STA sums behind bo_clkinv_rvs_4 run long, so hold checks are optimistic. The early margin there is unmeasured.
    * - Clock to Q after extraction.
      - 316 ps (rise) and 344 ps (fall) at tt in the Liberty, against 176 and 208 ps on the schematic netlist, and setup grows from about 230 to 558 ps. The clocked stacks are sized by leakage. No row bounds these.
 

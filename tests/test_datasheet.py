@@ -124,7 +124,7 @@ def test_noise_rows_show_the_smallest_margin_and_largest_current(tmp_path, order
         rows += [("noise_margin", corner, value) for value in (0.41, 0.22)[::order]]
         rows += [("idle_current", corner, value) for value in (61.0, 104.5)[::order]]
     lines = datasheet.noise_lines(noise_csv(tmp_path, rows))
-    assert lines[2] == "| noise margin, smallest (V) | 0.220 | 0.220 |"
+    assert lines[2] == "| noise margin, at least (V) | 0.220 | 0.220 |"
     assert lines[3] == "| low-phase supply current, largest (nA) | 104.5 | 104.5 |"
 
 

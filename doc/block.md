@@ -47,7 +47,7 @@ Two more facts of the platform matter. It sets MATCH_CELL_FOOTPRINT to 1, and ev
 
 global_connect skips an instance that is marked dont_touch (ODB-0383), and the platform connects the supplies only in its grid script, after the floorplan. We therefore connect VDD and VSS ourselves at the start of the floorplan step and set dont_touch after that. In a short run on this flow, an instance marked before global_connect stayed off VDD. The flags are stored in the database, so they hold through every later step.
 
-dont_touch on the receivers has a price, because the resizer does not buffer a net that ends on their pins. It therefore leaves unbuffered the data inputs and outputs that meet a receiver directly (RSZ-0084 and RSZ-0085 in the global placement log), and by the same rule we expect that it cannot add a hold buffer between two receivers wired Q to D (not tried). In this block no such path needs one (the least hold slack is 131 ps at typical, in row3), and the timing check below fails if one ever does.
+dont_touch on the receivers has a price, because the resizer does not buffer a net that ends on their pins. It therefore leaves unbuffered the data inputs and outputs that meet a receiver directly (RSZ-0084 and RSZ-0085 in the global placement log), and by the same rule we expect that it cannot add a hold buffer between two receivers wired Q to D (not tried). OpenSTA finds no such path in this block that needs one (the least hold slack is 131 ps at typical, in row3), and the timing check below fails if it ever does.
 
 ### Keeping clock tree synthesis off the reduced-swing nets
 
@@ -87,7 +87,7 @@ About half of each arrival is the port net (the input driver and five driver inp
 
 ## How OpenSTA and report_power see a reduced-swing net
 
-OpenSTA takes every net to swing from rail to rail and times it at the library's thresholds. Our Liberty times every pin at 50% of VDD, and its slew thresholds (60% and 90% of VDD) lie inside the reduced swing, so the driver's output arcs and the receiver's CLK arcs were characterised at the same levels and an STA sum of the two is consistent (doc/characterisation.md, section Thresholds). What OpenSTA cannot know is that the net never falls below about 0.4 V. A kit cell on the net would be timed as if its PMOS turned off in the low phase, which it does not, and no check of OpenSTA would report the current that it then draws. The routed checks above stand in for that.
+OpenSTA takes every net to swing from rail to rail and times it at the library's thresholds. Our Liberty times every pin at 50% of VDD, and its slew thresholds (60% and 90% of VDD) lie inside the reduced swing, so the driver's output arcs and the receiver's CLK arcs were characterised at the same levels. Their sum is still longer than the real delay from the driver's input to Q, because the receiver switches sooner on the RVS edge than on the straight ramp of its table, so the hold slacks of paths launched by bo_dff_nclk are optimistic (Characterisation, section Thresholds). What OpenSTA cannot know is that the net never falls below about 0.4 V. A kit cell on the net would be timed as if its PMOS turned off in the low phase, which it does not, and no check of OpenSTA would report the current that it then draws. The routed checks above stand in for that.
 
 report_power books the net's switching power as C VDD^2 f, for a full swing. A test holds each RVS driver's report_power figure to that sum plus its Liberty energy within 2%. The driver really draws C VDD (VDD - V_low) f from the supply, which at the typical corner, with the low level at about 0.40 V at the end of the low phase (the swing bench at 65 fF), is two thirds of that. For row3's net of 48.8 fF at 200 MHz that is 9.4 uW, in place of the 14.1 uW that report_power books. The driver's own energy in our Liberty does include the gate of MN2 and the reduced swing, so report_power charges the RVS cell for its extra load and gives it none of its saving.
 

@@ -18,7 +18,9 @@ The run folders of the workers are build/characterise/workerN. Each worker runs 
 | slew_derate_from_library | 0.5 |
 | input waveform | a straight ramp from rail to rail |
 
-The clock pin of bo_dff_nclk is driven from 0.50 V, the top of the low-level band, to VDD, as signoff's `levels` entry for the cell drives it, and a clock slew of 100 ps is a ramp of 167 ps from 0.50 V to VDD. Its delay threshold is 50% of VDD all the same, so a clock-to-Q delay, a setup or hold time and a pulse width are taken where CLK passes 0.6 V at the typical corner (0.54 V at the slow corner). That is the level at which the driver's output is timed, so an STA sum of driver delay and clock-to-Q needs no correction. The middle of the clock's swing (0.85 V typical) would leave 28 to 48 ps out of that sum. D, Q and the inverters' pins use the full swing.
+The clock pin of bo_dff_nclk is driven from 0.50 V, the top of the low-level band, to VDD, as signoff's `levels` entry for the cell drives it, and a clock slew of 100 ps is a ramp of 167 ps from 0.50 V to VDD. Its delay threshold is 50% of VDD all the same, so a clock-to-Q delay, a setup or hold time and a pulse width are taken where CLK passes 0.6 V at the typical corner (0.54 V at the slow corner). That is the level at which the driver's output is timed, so the thresholds of the two arcs meet. Timed at the middle of the clock's swing (0.85 V typical), the clock-to-Q would be 28 to 48 ps shorter and the thresholds would no longer meet. D, Q and the inverters' pins use the full swing.
+
+The table's straight ramp is not the RVS edge, though. The edge behind bo_clkinv_rvs_4 slows as it nears VDD, so its 60% to 90% slew describes that slow top, while the clocked NMOS turn on lower in the swing. The receiver therefore switches sooner than the table gives at the driver's output slew, so a path launched by bo_dff_nclk is shorter than the STA sum of driver delay and clock-to-Q, and a hold check on it is optimistic.
 
 signoff's arcs check measures a pin that has reduced drive levels at the middle of its swing instead, so its CLK items disagree with our tables, and they stand in signoff/pending as a 'tool:' row. A one-point deck of our own takes their place. tests/cases/dff_clock_to_q_tt.sp drives CLK from 0.50 V to VDD at a slew of 0.3294 ns into 10 fF at the typical corner, and tests/test_characterise_clock.py holds its clock-to-Q from 0.6 V to the typical Liberty within 5% or 2 ps. The same deck timed from 0.85 V is 196 ps shorter and must disagree.
 

@@ -118,7 +118,9 @@ The pin capacitance is the CLK charge over the rising ramp and 0.24 ns after it,
 
 ## Noise margin
 
-The noise bench couples an aggressor step through 20% of the clock net's capacitance onto the far end of the row, 0.6 ns after the clock source falls (early) and 0.5 ns before it rises (late), with D opposite to Q for both values of Q. It raises the step in seven bisection steps inside one ngspice run and reads Q where the clock source starts to rise. The figure is the largest clock peak above the level just before the step at which Q held. The search stops at a kick of 0.75 VDD, so a case that holds there reports the peak of that kick and the true margin is larger.
+The noise bench couples an aggressor step through 20% of the clock net's capacitance onto the far end of the row, 0.6 ns after the clock source falls (early) and 0.5 ns before it rises (late), with D opposite to Q for both values of Q. It raises the step in seven bisection steps inside one ngspice run and reads Q where the clock source starts to rise. The figure is the largest clock peak above the level just before the step at which Q held. The search stops at a kick of 0.75 VDD, so a case that holds there reports the peak of that kick and the true margin is larger. Below the top the figure is the passing end of the search, so every figure is a lower bound for its own step.
+
+At 200 fF the early step comes before the far clock pin has fallen, because our Liberty gives bo_clkinv_rvs_4 a fall delay of about 0.63 ns (tt) and 1.19 ns (ss) into that load, not counting the wire. A bump there only delays the fall, so at max_capacitance the bench does not measure the margin soon after the fall, which is smaller.
 
 | case | tt, 65 fF | ss, 65 fF | tt, 200 fF | ss, 200 fF |
 |---|---|---|---|---|
@@ -127,11 +129,11 @@ The noise bench couples an aggressor step through 20% of the clock net's capacit
 | Q = 0, late | 0.699 V (top) | 0.676 V (top) | 0.596 V | 0.536 V |
 | Q = 1, late | 0.701 V (top) | 0.680 V (top) | 0.656 V | 0.604 V |
 
-These are the schematic netlists under `signoff sim --schematic`. The smallest margin is 0.421 V at tt and 0.536 V at ss, against a limit of 0.1 V. A coupled bump turns the driver's MN2 hard on, so the driver pulls it down again quickly. This is why the margins are far larger than the gap between the low level and the NMOS threshold, and a synthetic pulse held on the clock would not show it.
+These are the schematic netlists under `signoff sim --schematic`. The smallest figure is 0.421 V at tt and 0.536 V at ss, against a limit of 0.1 V. A coupled bump turns the driver's MN2 hard on, so the driver pulls it down again quickly. This is why the margins are far larger than the gap between the low level and the NMOS threshold, and a synthetic pulse held on the clock would not show it.
 
 ## After extraction
 
-The same bench on the extracted netlists of the current layouts (`signoff sim` without `--schematic`) gives a worst idle current of 106.2 nA at tt and 105.0 nA at ss, and every noise case holds at the top of the search (0.628 V at tt and 0.602 V at ss are the smallest peaks). The glitched receiver at ss is much worse than on the schematic. A 0.5 ns glitch only half restores the node that fell (RB sits near 0.53 V for the rest of the phase), so its sense inverter conducts, and the bench reports 1764 nA in D0 Q0 and 531 nA in D1 Q1. These figures follow the layout and must be run again whenever it changes.
+The same bench on the extracted netlists of the current layouts (`signoff sim` without `--schematic`) gives a worst idle current of 106.2 nA at tt and 105.0 nA at ss, and every noise case holds at the top of the search, so the margin for the bench's steps is at least 0.628 V at tt and 0.602 V at ss, both from the early step at the rated load. The glitched receiver at ss is much worse than on the schematic. A 0.5 ns glitch only half restores the node that fell (RB sits near 0.53 V for the rest of the phase), so its sense inverter conducts, and the bench reports 1764 nA in D0 Q0 and 531 nA in D1 Q1. These figures follow the layout and must be run again whenever it changes.
 
 ## Running the studies
 

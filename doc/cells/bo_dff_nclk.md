@@ -64,11 +64,11 @@ CLK low means 0.50 V, the top of the low-level band. With CLK high and D opposit
 
 ## Noise margin and low-phase current
 
-The noise bench (benches/noise.sp) drives the clock pin from a real RVS driver, couples a disturbance onto the clock net in the low phase with D opposite to Q, and reports the largest one after which Q still holds. It also reports the receiver's mean supply current late in the low phase, the worst of the four combinations of D and Q.
+The noise bench (benches/noise.sp) drives the clock pin from a real RVS driver at the rated load and at max_capacitance. With D opposite to Q, it couples a step through 20% of the net's capacitance onto the far clock pin, 0.6 ns after the clock source falls and 0.5 ns before it rises, and raises the step by bisection up to 0.75 VDD. Each case gives the largest clock peak above the level before the step after which Q still held, which is a lower bound for that step, and the table gives the smallest case. At max_capacitance the early step arrives before the clock pin has fallen, so it does not measure the margin soon after the fall, which is smaller there. The bench also reports the receiver's mean supply current late in the low phase, the worst of the four combinations of D and Q.
 
 | figure | tt, 1.2 V, 25 C | ss, 1.08 V, 125 C |
 |---|---|---|
-| noise margin, smallest (V) | 0.628 | 0.602 |
+| noise margin, at least (V) | 0.628 | 0.602 |
 | low-phase supply current, largest (nA) | 106.2 | 105.0 |
 
 ## Clock stopped high
